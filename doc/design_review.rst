@@ -1,0 +1,108 @@
+Design review record
+====================
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the
+plan, and a second review of the plan later added cases R1 to R3. The table keeps each failing case, its
+severity, the fix, and the test or run that covers it. The last column says what has been run so far and
+what has not; a run named there is a `signoff` run of the bench at the corner given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what was run
+   * - DR1
+     - high
+     - CH was read only at the start of phase 2, so after sleep or reset the first code came from the old
+       channel (AIN0 at 0.30 V gave code 0 where AIN3 at 0.90 V should give 255) and the first right code
+       came after the 500 us wake-up limit.
+     - CH is latched at the start of every tracking interval, including the first clock of the wake-up
+       wait. A code belongs to the channel latched one conversion earlier.
+     - The wake bench changes CH from 0 to 3 during sleep, between taps at 0.30 V and 0.90 V, and the
+       convert benches read the channel one clock before each sample. Run: wake and convert_4k at tt.
+       The logic bench cases for CH changed during PD and after reset are not built yet (pending).
+   * - DR2
+     - high
+     - Top plates sampled at VCM, so each transfer added about three times the OTA offset to the input,
+       which mismatch alone pushes past 1 LSB.
+     - Input offset storage: every capacitor set samples at its own idle OTA's inputs with that OTA in
+       unity feedback, C4 resets between OTA1's input and VCM, and the idle outputs are shorted after the
+       early switch opens.
+     - codes_mismatch (convert_4k over 8 fixed-seed samples) and the unity-feedback state of ota_loop.
+       Run in CI; see the results table in the README.
+   * - DR3
+     - high
+     - PD reached the analog only through the CLK synchroniser, so with CLK stopped after PD the bias,
+       ladder and switches stayed on (about 2.9 uA), and a PD pulse shorter than a clock could be lost.
+     - PD asynchronously sets the sleep register, whose outputs park every switch and disable the bias
+       and ladder at once. Reset and any PD pulse leave the logic asleep until two CLK flops release it.
+     - The sleep bench stops CLK 1 us after PD at ff, 1.32 V, 85 C. The RST_N-during-sleep and
+       1 us PD pulse cases belong to the logic bench, which is not built yet (pending).
+   * - DR4
+     - high
+     - The residue bench drove every d over plus and minus Vref, so d = 0 at Vin = 0.3 V asked for an
+       output beyond the OTA's range and a perfect MDAC failed by 50 LSB.
+     - Each d gets only its comparators' window with 75 mV of error: d = +1 for 0 to +Vref, d = 0 for
+       plus and minus Vref/2, d = -1 for -Vref to 0, both ends included.
+     - The residue bench's level table and its unit test check the windows. Run: residue at the three
+       corners in CI.
+   * - DR5
+     - high
+     - With one CMFB refresh per idle phase, the Cc left 0.3 to 0.5 V off by sleep still held about 0.2 V
+       of common-mode error at phase 1, and at AIN = 0.9 V the first code failed.
+     - Five wait phases with both OTAs idle, the CMFB refreshed on every clock of the wait, and each Cc
+       reset to its nominal charge in the first clock of the last wait phase.
+     - The wake bench starts both CMFB control nodes at AVSS and prints the common-mode error at the
+       first phase 1 (cm_error_mv). Run: wake at the three corners in CI.
+   * - DR6
+     - medium
+     - A three-level last decision with code = floor((S + 256) / 2) put every transition 0.25 LSB early
+       (0.301875 V gave code 1 instead of 0).
+     - d8 is a sign decision, taken by pair B's lo comparator with its thresholds at VCM, and
+       code = (S + 255) / 2.
+     - tests/test_transfer.py checks the correction over 20,000 levels and at 0.301875 V, and the
+       convert benches hold levels at k + 0.15 and k + 0.85 LSB. The 20,000-level model run is not
+       built yet (pending).
+   * - DR7
+     - medium
+     - RATE went straight to the bias, so lowering it mid-conversion left up to 10 LSB at an MDAC output
+       and VALID was still raised.
+     - RATE is registered at a conversion boundary, a change reruns the wait and raises no VALID for the
+       conversion that spans it.
+     - The RTL does this; the logic bench sequence and the whole-macro run with RATE and CLK changed
+       mid-phase are not built yet (pending).
+   * - DR8
+     - medium
+     - With Cu = 150 fF the extracted residue row had 0.48 fF of slack on C1/C2, and noise left only
+       1.4 dB over the SNDR row.
+     - Cu = 250 fF, summing nodes on the MIM top plates and TopMetal1, mirror-identical C1 and C2 units.
+     - mdac_core uses Cu = 250 fF (12.86 um square cap_cmim). The drawn core, its extraction and the
+       model are not built yet (pending).
+   * - R1
+     - high
+     - No configuration checks the drawn MDAC core, so the residue and phase-margin rows could pass on
+       the schematic while an extracted core with 1 fF of output coupling on a summing node, or an LVS
+       mismatch, would fail them.
+     - A configuration of kind analog for mdac_core, with DRC, LVS, residue and ota_loop on the extracted
+       netlist against the same limits.
+     - Not built yet. The drawn core and its configuration stand in signoff/pending, whose reason says
+       that residue_error, ota_phase_margin and cmfb_phase_margin are met on the schematic only.
+   * - R2
+     - high
+     - The only in-code levels were at k + 0.85 LSB, which catch late transitions only beyond 1.85 LSB:
+       with every transition 1.5 LSB late, 100.1 LSB reads 98.
+     - The convert benches also hold levels at k + 0.15 LSB, so both early and late transitions beyond
+       1.15 LSB fail the row.
+     - convert_4k and convert_400 hold 127.15 and 128.85 LSB in CI, and the span ends. The sweep with
+       k + 0.15 and k + 0.85 near both ends (benches/convert_sweep.inc) is a make target, not CI.
+   * - R3
+     - high
+     - RATE changed during sleep was registered only at the first conversion boundary after wake-up, so
+       the wait and first conversion ran at one-tenth bias and the first code came after about 812 us.
+     - The rate register follows the RATE pin while the logic is asleep, so the bias wakes at the new
+       rate and the wait is not rerun.
+     - The wake bench changes RATE from 0 to 1 during sleep. Run: wake at the three corners in CI.

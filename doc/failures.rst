@@ -1,0 +1,81 @@
+Design failures
+===============
+
+Each entry is a failure met while designing savcyc, with its cause and the fix that went in.
+
+Control logic hangs ngspice after wake-up
+-----------------------------------------
+
+The first whole-macro transients stopped advancing at the CLK edge where the logic left sleep, with
+ngspice at full load, and the same logic ran cleanly in Icarus alone. Which edge it hung on changed from
+run to run with the set of outputs that switched. The cause is in ngspice's Icarus shim, which holds each
+port of the co-simulated module in one 32-bit word: our 44-bit output vector had bits above 31 that the
+shim's change loop never clears, so it spins when one of them toggles. The d_cosim shell now splits the
+outputs into a 32-bit and a 12-bit port, in the same bit order, so the netlist did not change.
+
+OTA gain short of 70 dB with a plain folded cascode
+---------------------------------------------------
+
+With plain NMOS cascodes the folded cascode reached only about 61 dB, because the kit's NMOS has a gm/gds
+near 30 at L = 2 um and still under 60 at L = 8 um. Each NMOS cascode now has a one-unit gain booster that
+holds its sink drain at the tail cascode's source, which gives 80 dB at tt within the same 1.0 uA.
+
+CMFB pulled off at 400 S/s and 85 C
+-----------------------------------
+
+With Cs = Cc/4 = 25 fF and transmission gates on vbn and vcmfb, the output common mode settled 54 mV off
+VCM at the fast corner at 400 S/s. The off switches on vcmfb leak about as much charge in a 39 us clock as
+a 25 fF refresh puts back, and a PMOS drain junction to the AVDD well adds to it. Cs is now 100 fF, and the
+switches on vbn and vcmfb are minimum NMOS alone, with the vcmfb reset stacked. The error after refresh is
+now 3.9 mV or less at every corner and both rates.
+
+Bias reference starved at the fast corner
+-----------------------------------------
+
+A plain diode-connected unit NMOS setting vbn sat at Vds = 36 mV at ff, 85 C and 400 S/s, under two
+thermal voltages, so the cascoded unit sinks in the OTAs carried 38% more than the PMOS side and the
+output common mode moved by 30 mV. The reference unit is now cascoded to the vbncas level and read through
+a short-channel follower, so the sinks in the OTAs see the same drain voltage as the reference.
+
+rhigh spread too wide for the beta multiplier
+---------------------------------------------
+
+The first bias core used rhigh, whose value moves by about 2x between ss at 0 C and ff at 85 C, so the unit
+current moved far past 30%. The core now uses rppd (about 1.2x over the same range), and the K device is one
+wide finger, whose narrow-width threshold step partly cancels the PTAT rise. The unit current now stays
+within -15% and +26% of typical.
+
+Wide fingers do not copy unit fingers
+-------------------------------------
+
+A single 9 um NMOS finger carried 2.4 times (tt) to 3.5 times (ss) the current per width of 1 um fingers,
+and a wide PMOS finger 0.77 times. Every current device is now built from unit-width fingers (ng = k), so
+the OTA currents copy the bias generator's unit devices.
+
+Comparator threshold collapsed to 17 mV
+---------------------------------------
+
+The threshold-select transmission gates could not hold the threshold pair's gates during a decision, and
+the pair's drains kicked the gates through Cgd, so the comparator tripped at about 17 mV instead of 75 mV.
+A 0.5 pF MIM hold capacitor on each internal threshold gate fixed it: the trip point is 74.98 mV against
+a 74.92 mV ladder step.
+
+Comparator hysteresis from its SR latch
+---------------------------------------
+
+With the SR latch loading the StrongARM's output nodes directly, a decision depended on the previous one,
+and a 1 mV input could fail. Inverters now isolate the latch from the regeneration nodes.
+
+Timestep too small at the comparator's clock edge
+-------------------------------------------------
+
+About one mismatch sample in 30 stopped with ngspice's timestep-too-small error at the strobe, and sign-off
+voids such a run. Wire loads on every small internal node of the comparator stopped it (no failure in 210
+test transients and the 30-sample run).
+
+Measurement sweep landing on exact transitions
+----------------------------------------------
+
+The first sweep of the correction test put levels at exact multiples of the LSB, where floating point
+rounds the ideal code either way, and reported ten false errors. The sweep now starts 0.37 of a step in,
+so no level lies on a transition.
