@@ -77,9 +77,6 @@ XAMP_SW amp_sump amp_sumn amp_outp amp_outn amp_b1p amp_b1n amp_b2p amp_b2n ufb_
 + 0 dvdd dvdd 0 dvdd 0 0 dvdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd avdd 0 mdac_switches
 LAMP_S1 amp_sump amp_outn {ldc}
 LAMP_S2 amp_sumn amp_outp {ldc}
-* S2D tracking the tap, top plates at VCM
-XAMP_S2D ain ain ain ain vcm amp_sump amp_sumn amp_outp amp_outn dvdd 0 0 dvdd 0 dvdd 0 dvdd
-+ 0 dvdd dvdd 0 0 dvdd dvdd 0 avdd 0 s2d
 * comparator inputs and wire
 XAMP_K1 amp_outp 0 cparasitic c={ccmp}
 XAMP_K2 amp_outp 0 cparasitic c={ccmp}
@@ -192,11 +189,6 @@ XLOAD_W6 load_outn 0 cparasitic c=5f
 .nodeset v(amp_outp)=0.6 v(amp_outn)=0.6 v(amp_sump)=0.6 v(amp_sumn)=0.6 v(ufb_outp)=0.6 v(ufb_outn)=0.6 v(ufb_sump)=0.6 v(ufb_sumn)=0.6
 + v(s2d_outp)=0.6 v(s2d_outn)=0.6 v(s2d_sump)=0.6 v(s2d_sumn)=0.6 v(load_outp)=0.6 v(load_outn)=0.6 v(load_sump)=0.6 v(load_sumn)=0.6
 + v(amp_otap)=0.6 v(amp_otan)=0.6 v(ufb_otap)=0.6 v(ufb_otan)=0.6 v(s2d_otap)=0.6 v(s2d_otan)=0.6 v(amp_vcmfb)=0.25 v(ufb_vcmfb)=0.25 v(s2d_vcmfb)=0.25 v(load_vcmfb)=0.25 v(vbn)=0.25 v(vbp)=0.7 v(vbncas)=0.5 v(vbpcas)=0.5
-+ v(amp_b1p)=0.45 v(amp_b1n)=0.75 v(amp_b2p)=0.6 v(amp_b2n)=0.6 v(ufb_b1p)=0.6 v(ufb_b1n)=0.6 v(ufb_b2p)=0.6 v(ufb_b2n)=0.6
-+ v(s2d_b1p)=0.6 v(s2d_b1n)=0.6 v(s2d_b2p)=0.6 v(s2d_b2n)=0.6 v(load_b1p)=0.6 v(load_b1n)=0.6 v(load_b2p)=0.6 v(load_b2n)=0.6
-+ v(xamp_s2d.topp)=0.6 v(xamp_s2d.topn)=0.6 v(xamp_s2d.c3n)=0.6 v(xamp_s2d.c4p)=0.6 v(xamp_s2d.c4n)=0.6
-+ v(xs2d_s2d.topp)=0.6 v(xs2d_s2d.topn)=0.6 v(xs2d_s2d.c3n)=0.6 v(xs2d_s2d.c4p)=0.6 v(xs2d_s2d.c4n)=0.6
-
 .control
 set num_threads=1
 

@@ -34,7 +34,8 @@ CREFP vrefp 0 20p
 CREFN vrefn 0 20p
 CVCM vcm 0 20p
 
-* taps through 100k, the unused ones at mid-scale
+* taps through 100k: tap 0 steps through the levels (its source is with the switch sequence), the others
+* sit at mid-scale
 RAIN0 ain0_src ain0 100k
 VAIN_IDLE ain_idle 0 {vcm_level}
 RAIN1 ain_idle ain1 100k
@@ -102,7 +103,10 @@ XCwvcm vcm 0 cparasitic c=20f
 XCwrp vrefp 0 cparasitic c=20f
 XCwrn vrefn 0 cparasitic c=20f
 
-.tran {tclk/8} {at(248)}
+* The step is held to a quarter of the usual one. In the clock-0 gap after an amplify phase the OTA has
+* neither feedback nor its output short and swings toward a rail, and with tclk/8 steps the solver
+* stopped there (timestep too small).
+.tran {tclk/8} {at(248)} 0 {tclk/32}
 
 .control
 set num_threads=1

@@ -18,6 +18,9 @@ awk 'tolower($1) == ".subckt" {
        printf "(* blackbox *)\nmodule %s (%s);\n  inout %s;\nendmodule\n", $2, ports, ports
      }' "$kit_spice" > "$out/kit_cells.v"
 
+# The macro's CLK input buffer is sized for about 30 fF, and the flops' clock pins alone are some
+# 0.2 pF, which stretches its edge to about 20 ns and lets the wake-up synchroniser race through.
+# A kit buffer at the clock root stands in for the flow's clock tree.
 # write_spice turns every alias between two nets into a zero-volt source, so internal buses are
 # split and purged, and the remaining output-to-output alias gets a kit buffer. The top module
 # would be written flat, so its top attribute is dropped to get a subcircuit.
@@ -28,7 +31,7 @@ yosys -q -l "$out/synth.log" -p "
   dfflibmap -liberty $liberty
   abc -liberty $liberty
   read_liberty -lib $liberty
-  setattr -set clkbuf_sink 1 =sg13g2_dfrbpq_1/CLK
+  setattr -set clkbuf_sink 1 =sg13g2_*/CLK
   clkbufmap -buf sg13g2_buf_8 X:A w:clk
   splitnets
   opt_clean -purge

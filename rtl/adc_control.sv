@@ -288,7 +288,9 @@ module adc_control (
       n2         <= p2;
     end
 
-  // the output short holds from the falling edge in clock 7 until the amplify phase starts
+  // Before an amplify phase the output short holds from the falling edge in clock 7. Every clock 0 is
+  // shorted too, since both OTAs then have no feedback and would run open loop into a rail; the short
+  // meets a closing feedback switch only at the start of clock 1, when no charge is being sampled.
   always_ff @(posedge clk or negedge awake)
     if (!awake) begin
       osh1_p <= 1'b0;
@@ -296,8 +298,8 @@ module adc_control (
       p1     <= 1'b1;
       p2     <= 1'b1;
     end else begin
-      osh1_p <= clock == 3'd7 && (waiting ? phase == 3'(WAIT_PHASES - 1) : phase[0]);
-      osh2_p <= clock == 3'd7 && !waiting && !phase[0];
+      osh1_p <= clock == 3'd7;
+      osh2_p <= clock == 3'd7;
       p1     <= slot_d.m1_refresh ? !p1 : 1'b1;
       p2     <= slot_d.m2_refresh ? !p2 : 1'b1;
     end
