@@ -106,3 +106,51 @@ what has not; a run named there is a `signoff` run of the bench at the corner gi
      - The rate register follows the RATE pin while the logic is asleep, so the bias wakes at the new
        rate and the wait is not rerun.
      - The wake bench changes RATE from 0 to 1 during sleep. Run: wake at the three corners in CI.
+
+Changes since the plan
+----------------------
+
+The first cut changed the plan in these points. The output shorts are on in every clock 0, because after an
+amplify phase the OTA otherwise runs open loop in the gap. Each switch driver is two inverters with name_b
+taken between them, so name_b leads name by one inverter delay. The CMFB has Cs = Cc = 100 fF, all OTA sinks
+on vcmfb and NMOS-only switches on vbn and vcmfb; in the wait it gives one charge and one share every two
+clocks, in a conversion two shares in each idle phase. The rate register follows the RATE pin while the
+logic is asleep. The co-simulated logic runs with a 100 ns time precision. The NMOS cascodes of the OTA are
+gain-boosted, and the comparator's threshold gates hold on 0.5 pF behind the select gates. A reviewer who had
+only the requirements, the plan and this list of changes worked cases through them; the findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what was run
+   * - C1
+     - medium
+     - A PMOS cut-off with its source on AVDD and its gate driven to DVDD sees 0.24 V of Vsg at
+       AVDD = 1.32 V, DVDD = 1.08 V. At ff, 85 C that raises its leakage about 250 times, and eight such
+       paths would reach the 200 nA sleep limit. A PMOS rate leg would likewise leak 10 to 25 nA into a
+       0.1 uA bias at 400 S/s.
+     - None yet. The corners tie DVDD to AVDD, so no row sees the split. The fix is NMOS footers for the
+       cut-offs or AVDD-level gates on every AVDD-side PMOS.
+     - Not run. The sleep bench at ff, 85 C with AVDD = 1.32 V and DVDD = 1.08 V stands in
+       signoff/pending (split_supply_sleep).
+   * - C2
+     - low
+     - With the co-simulation at 100 ns precision, a PD pulse with both edges in one 100 ns step, or PD
+       and CLK edges closer than 100 ns, are not resolved in the whole-macro runs, so they cannot show
+       that any PD pulse leaves the logic asleep.
+     - The logic bench must show it at 1 ps precision, on the RTL and the gate netlist, with 50 ns and
+       2 ns pulses within 1 ns of a CLK edge.
+     - Not run. The logic bench is not built yet (pending).
+   * - C3
+     - low
+     - RATE is registered on every clock while asleep with no synchroniser, so a RATE edge in the setup
+       window of the wake edge can leave the bias legs and the boundary compare disagreeing. If the old
+       value is kept, the first conversion counts as spanning a RATE change and the first code comes after
+       about 824 us.
+     - None yet. A two-flop synchroniser on RATE and CH, with a reset value.
+     - Not run. Logic bench case with RATE toggled within 1 ns of the wake edge (pending).

@@ -79,3 +79,45 @@ Measurement sweep landing on exact transitions
 The first sweep of the correction test put levels at exact multiples of the LSB, where floating point
 rounds the ideal code either way, and reported ten false errors. The sweep now starts 0.37 of a step in,
 so no level lies on a transition.
+
+Shim error on a rejected timepoint
+----------------------------------
+
+With the logic's time precision at 1 ps, ngspice stepped back by about a nanosecond after a rejected
+timepoint and the Icarus shim printed an error for each such step, which voids the run. The logic has no
+delays, so its time precision is now 100 ns, and a step back of less than that is not reported.
+
+OTA open loop in the non-overlap clock
+--------------------------------------
+
+In clock 0 after an amplify phase the feedback and DAC switches are already open and the unity-feedback
+switch is not yet closed, so the OTA ran open loop and swung to about -0.8 V differential within half a
+clock before recovering in clock 1. It did no harm to the sampled charge, since the other stage's top plate
+had floated at clock 7, but the swing drove junctions towards forward bias and broke the transient at some
+corners. Both output shorts are now on in every clock 0 as well.
+
+Whole-macro transient stops with timestep too small
+---------------------------------------------------
+
+With ngspice's default tolerances the whole macro stopped with timestep too small at a CLK edge (trouble at
+VREFP, or a cause unrecorded), at 263 us at tt with gear and at 7 us at ss and ff with trap. Replacing the
+ladder's rhigh by ideal resistors did not help, so it is not the resistor model. Gear with reltol = 3e-4
+ran past those points and through convert_4k at all three corners, and the project's benches now use it.
+It still stops in mismatch sample 8 of convert_4k (at 289 us) and in convert_400 at ff (at 1.95 ms), so
+those two rows stand in the pending list. The residue bench also limits its step to a 32nd of a clock.
+
+Clock input buffer too weak for the kit-cell logic
+--------------------------------------------------
+
+Sized for 30 fF, the drivers cell took about 20 ns to swing the 0.2 pF of clock pins of the 69 kit-cell
+flops and sat near mid-rail long enough for the wake-up synchroniser to race through one edge early.
+The synthesis script now puts a kit buffer (sg13g2_buf_8) at the clock root, where the place-and-route
+flow will build its clock tree.
+
+Whole-macro transient far slower than planned
+---------------------------------------------
+
+The plan expected about 20 s of ngspice a conversion. With about 600 PSP transistors the transient takes
+about 40 timepoints at every CLK edge and 3 to 8 s a clock, which is 4 to 8 minutes a conversion. The
+drivers cell went from 14 stacked devices to 4, and the CI convert benches hold one DC level a channel
+(the span ends and 127.15 and 128.85 LSB), while the sixteen-level sweep is a make target.

@@ -18,11 +18,29 @@ and one SystemVerilog block sequences the switches and adds the redundant decisi
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one `signoff run
-signoff/savcyc.toml` of CI on this tree, at the corners that each row names. Rows that are not met or not
-built yet stand in [signoff/pending](signoff/pending) with their reason.
+Every figure below comes from the schematic (no block is drawn yet). They are from one run of .ci/run on a
+clean clone (`signoff run signoff/savcyc.toml`), except the typical corner of convert_4k, which that run cut
+off at its 30-minute limit and which comes from `signoff sim signoff/savcyc.toml convert_4k --corner
+tt_1p20V_27C --samples 0` on the same tree (31 minutes). The convert benches now allow 90 minutes a run.
+Rows that are not met or not built yet stand in [signoff/pending](signoff/pending) with their reason. The
+planted fault (the ladder's sleep switch on the wrong polarity) was caught by the sleep row.
 
-RESULTS_TABLE
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| codes_4k, DC codes at 4 kS/s | at most 1 LSB | 1 (tt), 0 (ss), 1 (ff) | schematic, convert_4k (tt from a signoff sim run) | met on the schematic |
+| convert_typical, the same at tt alone | at most 1 LSB | 1 | schematic, signoff sim convert_4k at tt | met on the schematic |
+| codes_mismatch, 8 fixed-seed samples at tt | at most 1 LSB | 0 or 1 on samples 1 to 5; 6 and 7 not finished; sample 8 stops with timestep too small | schematic, CI convert_4k | pending |
+| codes_400, DC codes at 400 S/s | at most 1 LSB | 0 (ss); ff stops with timestep too small; tt not finished | schematic, CI convert_400 | pending |
+| residue_error | at most 0.25 LSB | 0.044 (tt), 0.095 (ss), 0.055 (ff) | schematic, CI residue | met on the schematic; the extracted core is not drawn yet |
+| ota_phase_margin | at least 60 deg | 94.0 (tt), 95.3 (ss), 93.9 (ff) | schematic, CI ota_loop | met on the schematic |
+| cmfb_phase_margin | at least 60 deg | 110.5 (tt), 116.2 (ss), 109.0 (ff) | schematic, CI ota_loop | met on the schematic |
+| bias_startup | at most 100 us | 11.6 (tt), 12.2 (ss), 11.6 (ff) | schematic, CI bias_startup | met |
+| wake_up | at most 500 us | 417.0 at every corner, with CH and RATE changed in sleep; common mode 0.7 to 1.4 mV off at phase 1 | schematic, CI wake | met on the schematic |
+| sleep_current, ff, 1.32 V, 85 C | at most 200 nA | 23.2 | schematic, CI sleep | met |
+| power, tt | at most 10 uW | not measured | benches/power.sp, too long for CI | pending |
+| comparator_offset_sigma (stretch) | at most 15 mV | 6.67 over 30 samples | schematic, comparator_offset | met |
+| sndr_model, model_agreement, logic and flow rows | | not built | | pending |
+
 
 ## Set-up
 
@@ -35,7 +53,7 @@ Two commands on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the logic and converts all four channels at 4 kS/s at the typical corner, printing each code beside its tap level and the ideal code (about 25 minutes of ngspice) |
+| `make convert` | builds the logic and converts all four channels at 4 kS/s at the typical corner, printing each code beside its tap level and the ideal code (about 30 minutes of ngspice) |
 | `make test` | builds the logic and runs the tests of our measurements (`.ci/run` calls it, then `signoff run` on every configuration in signoff/) |
 
 `make convert-sweep CORNER=...` runs the sixteen-level sweep (levels at k + 0.15 and k + 0.85 LSB near both
