@@ -21,7 +21,7 @@ and one SystemVerilog block sequences the switches and adds the redundant decisi
 Every figure below comes from the schematic (no block is drawn yet). They are from one run of .ci/run on a
 clean clone (`signoff run signoff/savcyc.toml`), except the typical corner of convert_4k, which that run cut
 off at its 30-minute limit and which comes from `signoff sim signoff/savcyc.toml convert_4k --corner
-tt_1p20V_27C --samples 0` on the same tree (31 minutes). The convert benches now allow 90 minutes a run.
+tt_1p20V_27C --samples 0` on the same tree (31 minutes). The convert benches now allow 60 minutes a run.
 Rows that are not met or not built yet stand in [signoff/pending](signoff/pending) with their reason. The
 planted fault (the ladder's sleep switch on the wrong polarity) was caught by the sleep row.
 
