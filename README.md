@@ -19,9 +19,9 @@ and one SystemVerilog block sequences the switches and adds the redundant decisi
 ## Results
 
 Every figure below comes from the schematic (no block is drawn yet). They are from one run of .ci/run on a
-clean clone (`signoff run signoff/savcyc.toml`), except the typical corner of convert_4k, which that run cut
-off at its 30-minute limit and which comes from `signoff sim signoff/savcyc.toml convert_4k --corner
-tt_1p20V_27C --samples 0` on the same tree (31 minutes). The convert benches now allow 60 minutes a run.
+clean clone (`signoff run signoff/savcyc.toml`), except the typical corner of convert_4k and convert_400, which
+that run cut off at its 30-minute limit and which come from `signoff sim signoff/savcyc.toml BENCH --corner
+tt_1p20V_27C` on the same tree (31 and 20 minutes). The convert benches now allow 60 minutes a run.
 Rows that are not met or not built yet stand in [signoff/pending](signoff/pending) with their reason. The
 planted fault (the ladder's sleep switch on the wrong polarity) was caught by the sleep row.
 
@@ -30,7 +30,7 @@ planted fault (the ladder's sleep switch on the wrong polarity) was caught by th
 | codes_4k, DC codes at 4 kS/s | at most 1 LSB | 1 (tt), 0 (ss), 1 (ff) | schematic, convert_4k (tt from a signoff sim run) | met on the schematic |
 | convert_typical, the same at tt alone | at most 1 LSB | 1 | schematic, signoff sim convert_4k at tt | met on the schematic |
 | codes_mismatch, 8 fixed-seed samples at tt | at most 1 LSB | 0 or 1 on samples 1 to 5; 6 and 7 not finished; sample 8 stops with timestep too small | schematic, CI convert_4k | pending |
-| codes_400, DC codes at 400 S/s | at most 1 LSB | 0 (ss); ff stops with timestep too small; tt not finished | schematic, CI convert_400 | pending |
+| codes_400, DC codes at 400 S/s | at most 1 LSB | 0 (tt), 0 (ss); ff stops with timestep too small | schematic, CI convert_400 (tt from a signoff sim run) | pending |
 | residue_error | at most 0.25 LSB | 0.044 (tt), 0.095 (ss), 0.055 (ff) | schematic, CI residue | met on the schematic; the extracted core is not drawn yet |
 | ota_phase_margin | at least 60 deg | 94.0 (tt), 95.3 (ss), 93.9 (ff) | schematic, CI ota_loop | met on the schematic |
 | cmfb_phase_margin | at least 60 deg | 110.5 (tt), 116.2 (ss), 109.0 (ff) | schematic, CI ota_loop | met on the schematic |
