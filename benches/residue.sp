@@ -103,9 +103,9 @@ XCwvcm vcm 0 cparasitic c=20f
 XCwrp vrefp 0 cparasitic c=20f
 XCwrn vrefn 0 cparasitic c=20f
 
-* The step is held to a quarter of the usual one. In the clock-0 gap after an amplify phase the OTA has
-* neither feedback nor its output short and swings toward a rail, and with tclk/8 steps the solver
-* stopped there (timestep too small).
+* The step is held to a quarter of the usual one. Before every clock 0 was shorted, the OTA swung toward a
+* rail in the gap after an amplify phase and with tclk/8 steps the solver stopped there (timestep too
+* small); the limit stays, since this sequence has not been run with the larger step since.
 .tran {tclk/8} {at(248)} 0 {tclk/32}
 
 .control
