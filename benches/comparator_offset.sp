@@ -41,7 +41,7 @@ XCW1 clkb 0 cparasitic c=1f
 XCW2 clk 0 cparasitic c=5f
 
 * device under test, q into a gate
-Xdut resp resn thh thl vcm sign sign_b clk q avdd 0 comparator_sa
+Xdut resp resn thh thl vcm sign sign_b clk 0 q avdd 0 comparator_sa
 XLP ql q avdd avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XLN ql q 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XCW3 ql 0 cparasitic c=1f

@@ -77,22 +77,22 @@ Xs2d ain0 ain1 ain2 ain3 vcm sum1p sum1n out1p out1n tap0 tap0_b 0 dvdd 0 dvdd 0
 + top top_b trk trk_b xfer xfer_b c4rst c4rst_b avdd 0 s2d
 
 * MDAC1, the next stage: it samples OTA2 at OTA1's inputs and never amplifies here
-Xcore1 sum1p sum1n out1p out1n b11p b11n b12p b12n vcm vbn vbncas vbp vbpcas
-+ chg1 chg1_b shr1 shr1_b cmr1 cmr1_b 0 avdd 0 mdac_core
+Xcore1 sum1p sum1n out1p out1n out1p out1n b11p b11n b12p b12n vcm vbn vbncas vbp vbpcas
++ chg1 chg1_b shr1 shr1_b cmr1 cmr1_b ufb1 ufb1_b 0 avdd 0 mdac_core
 Xsw1 sum1p sum1n out1p out1n b11p b11n b12p b12n out2p out2n vrefp vrefn vcm
-+ samp1 samp1_b 0 dvdd 0 dvdd 0 dvdd 0 dvdd ufb1 ufb1_b osh1 osh1_b rst1 rst1_b avdd 0 mdac_switches
++ samp1 samp1_b 0 dvdd 0 dvdd 0 dvdd 0 dvdd osh1 osh1_b rst1 rst1_b avdd 0 mdac_switches
 
 * MDAC2 under test
-Xcore2 sum2p sum2n out2p out2n b21p b21n b22p b22n vcm vbn vbncas vbp vbpcas
-+ chg2 chg2_b shr2 shr2_b cmr2 cmr2_b 0 avdd 0 mdac_core
+Xcore2 sum2p sum2n out2p out2n out2p out2n b21p b21n b22p b22n vcm vbn vbncas vbp vbpcas
++ chg2 chg2_b shr2 shr2_b cmr2 cmr2_b ufb2 ufb2_b 0 avdd 0 mdac_core
 Xsw2 sum2p sum2n out2p out2n b21p b21n b22p b22n out1p out1n vrefp vrefn vcm
-+ samp2 samp2_b fb2 fb2_b dacp2 dacp2_b dacm2 dacm2_b dacz2 dacz2_b ufb2 ufb2_b osh2 osh2_b rst2 rst2_b avdd 0 mdac_switches
++ samp2 samp2_b fb2 fb2_b dacp2 dacp2_b dacm2 dacm2_b dacz2 dacz2_b osh2 osh2_b rst2 rst2_b avdd 0 mdac_switches
 
 * comparator pairs on both outputs, idle
-Xcah out1p out1n thh thl vcm 0 dvdd 0 qah avdd 0 comparator_sa
-Xcal out1p out1n thl thh vcm 0 dvdd 0 qal avdd 0 comparator_sa
-Xcbh out2p out2n thh thl vcm 0 dvdd 0 qbh avdd 0 comparator_sa
-Xcbl out2p out2n thl thh vcm 0 dvdd 0 qbl avdd 0 comparator_sa
+Xcah out1p out1n thh thl vcm 0 dvdd 0 0 qah avdd 0 comparator_sa
+Xcal out1p out1n thl thh vcm 0 dvdd 0 0 qal avdd 0 comparator_sa
+Xcbh out2p out2n thh thl vcm 0 dvdd 0 0 qbh avdd 0 comparator_sa
+Xcbl out2p out2n thl thh vcm 0 dvdd 0 0 qbl avdd 0 comparator_sa
 
 * wire loads of the long runs
 XCwo1p out1p 0 cparasitic c=10f

@@ -1,5 +1,5 @@
 * StrongARM comparator with residue and threshold pairs, SR latch on q
-.subckt comparator_sa resp resn thp thn vcm sign sign_b clk q avdd avss
+.subckt comparator_sa resp resn thp thn vcm sign sign_b clk sleep q avdd avss
 
 * threshold select
 * Every gate here only holds a DC level, so minimum short-channel devices serve, and they leak
@@ -66,6 +66,11 @@ XM23 pb xlb avdd avdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 XM24 qb qa pb avdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XM25 qb xlb avss avss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XM26 qb qa avss avss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* Sleep clears qa. Otherwise the latch can come out of the operating point at mid-rail, where both
+* sides conduct and it draws several microamps until its first strobe. An NMOS alone serves, because
+* it wins at either supply order and qb turns the pull-up stack off once qa is low.
+XM31 qa sleep avss avss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * output buffer, stacked both ways
 XM27 qp qb avdd avdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

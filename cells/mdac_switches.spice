@@ -1,5 +1,5 @@
-* Switches of one MDAC: sampling, feedback, DAC, unity feedback, output short and reset
-.subckt mdac_switches sump sumn outp outn b1p b1n b2p b2n inp inn vrefp vrefn vcm samp samp_b fb fb_b dacp dacp_b dacm dacm_b dacz dacz_b ufb ufb_b osh osh_b rst rst_b avdd avss
+* Switches of one MDAC: sampling, feedback, DAC, output short and reset
+.subckt mdac_switches sump sumn outp outn b1p b1n b2p b2n inp inn vrefp vrefn vcm samp samp_b fb fb_b dacp dacp_b dacm dacm_b dacz dacz_b osh osh_b rst rst_b avdd avss
 
 * Every switch is a minimum-length transmission gate, 1u/0.13u a side: about 50k at mid-rail at ss, 1.08 V, 0 C,
 * which is still 20 times faster than the OTA, and the smallest charge to inject. The sump side samples inn
@@ -38,12 +38,6 @@ XNzp b1p dacz vcm avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 XPzp b1p dacz_b vcm avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNzn b1n dacz vcm avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPzn b1n dacz_b vcm avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* unity feedback, the early switch
-XNup sump ufb outn avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPup sump ufb_b outn avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNun sumn ufb outp avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPun sumn ufb_b outp avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output short while idle
 XNo outp osh outn avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
