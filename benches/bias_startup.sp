@@ -11,7 +11,9 @@ VSLPA sleepa_in 0 pwl(0 {dvdd} {tevent} {dvdd} {tevent+2n} 0)
 VRATEA ratea_in 0 {dvdd}
 XDSA sleepa_in sleepa sleepa_b dvdda 0 drivers
 XDRA ratea_in ratea ratea_b dvdda 0 drivers
-XBA vbna vbncasa vbpa vbpcasa ratea sleepa sleepa_b avdda 0 bias_gen
+XLSA sleepa sleepa_b sleepa_av sleepa_av_b avdda 0 level_shift
+XLRA ratea ratea_b ratea_av ratea_av_b avdda 0 level_shift
+XBA vbna vbncasa vbpa vbpcasa ratea_av sleepa_av sleepa_av_b avdda 0 bias_gen
 
 * copy b: both supplies ramp from 0 over tramp, sleep low
 VAVDDB avddb 0 pwl(0 0 {tevent} 0 {tevent+tramp} {vdd})
@@ -20,7 +22,9 @@ VSLPB sleepb_in 0 0
 VRATEB rateb_in 0 pwl(0 0 {tevent} 0 {tevent+tramp} {dvdd})
 XDSB sleepb_in sleepb sleepb_b dvddb 0 drivers
 XDRB rateb_in rateb rateb_b dvddb 0 drivers
-XBB vbnb vbncasb vbpb vbpcasb rateb sleepb sleepb_b avddb 0 bias_gen
+XLSB sleepb sleepb_b sleepb_av sleepb_av_b avddb 0 level_shift
+XLRB rateb rateb_b rateb_av rateb_av_b avddb 0 level_shift
+XBB vbnb vbncasb vbpb vbpcasb rateb_av sleepb_av sleepb_av_b avddb 0 bias_gen
 
 * gate load of two OTAs and their CMFBs
 CNA vbna 0 0.5p
@@ -65,9 +69,9 @@ XP3B dp3b vbpb avddb avddb sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=
 XP4B dp4b vbpcasb dp3b avddb sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 VP4B dp4b 0 pwl(0 0 {tevent} 0 {tevent+tramp} 0.6)
 
-* logic-side loads on the unused driver outputs
-CRA ratea_b 0 5f
-CRB rateb_b 0 5f
+* loads on the unused shifter outputs
+CRA ratea_av_b 0 5f
+CRB rateb_av_b 0 5f
 
 .options method=gear reltol=1e-4
 

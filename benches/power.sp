@@ -1,12 +1,13 @@
 power: supply and reference power at 4 kS/s, logic as kit standard cells
 
-* timing: rising CLK edges at td + k tclk; the wait starts at edge 2 and conversion n's phase 1 at edge 42 + 64 (n-1)
+* timing: rising CLK edges at td + k tclk; the wait starts at edge 2 and conversion n's phase 1 at edge 42 + 64 (n-1).
+* Power is averaged over the first conversion after the wait (edges 42 to 106), the steady conversion power.
 .param tclk=3.90625u
 .param td={tclk/2}
 .param lsb={0.6/256}
 .param tbegin={td+42*tclk}
-.param tend={td+170*tclk}
-.param tstop={td+171*tclk}
+.param tend={td+106*tclk}
+.param tstop={td+107*tclk}
 .csparam tbegin={tbegin}
 .csparam tend={tend}
 

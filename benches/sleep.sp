@@ -7,6 +7,7 @@ sleep: analog current with power-down asserted and CLK stopped
 .param tstop={tpd+80u}
 .csparam tpd={tpd}
 .csparam tstop={tstop}
+.csparam vmid={vdd/2}
 
 * supplies
 VAVDD avdd 0 {vdd}
@@ -57,6 +58,7 @@ CCODE0 code0 0 20f
 CVALID valid 0 20f
 
 .tran {tclk/8} {tstop}
+.save i(VAVDD) i(VREFP_SRC) i(VREFN_SRC) i(VVCM_SRC) v(xadc.xcore.stra_av) v(xadc.xcore.strb_av)
 
 .control
 run
@@ -73,5 +75,11 @@ let sleep_total = (abs(i_avdd) + abs(i_vrefp) + abs(i_vrefn) + abs(i_vcm)) * 1e9
 let awake_total = abs(i_awake) * 1e6
 echo "sleep_na = $&sleep_total"
 echo "awake_avdd_ua = $&awake_total"
+
+* PD must come before the first strobe, so the comparator latches are set by sleep alone.
+meas tran stra_high max v(xadc.xcore.stra_av) from=0 to=$&tpd
+meas tran strb_high max v(xadc.xcore.strb_av) from=0 to=$&tpd
+let strobed = (stra_high gt vmid) or (strb_high gt vmid)
+echo "strobed_before_pd = $&strobed"
 .endc
 .end

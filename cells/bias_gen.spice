@@ -1,6 +1,9 @@
 * Self-biased beta-multiplier bias generator with rate legs and power-down
 .subckt bias_gen vbn vbncas vbp vbpcas rate sleep sleep_b avdd avss
 
+* rate, sleep and sleep_b must come from level shifters on avdd. Driven from dvdd, every PMOS
+* cut-off and rate switch here would be partly on with AVDD above DVDD.
+
 * Weak-inversion beta multiplier, 100 nA a branch, whose reference devices are the unit
 * devices and set vbn and vbp directly. R is rppd, which spreads far less than rhigh. MN2 is
 * one 8 um finger against the 1 um unit: the narrow-width Vt step adds to n*Ut*ln(8) and
@@ -23,7 +26,7 @@ XMFC avdd sleep_b fd avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 XMFS vbn vbn avss avss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ follower load, a tenth of a unit
 XMFSS vbn rate_b fsx avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMFSX fsx vbn avss avss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ rate = 0: keeps 10 nA in the follower
-XCF d1 vbn cap_cmim w=7u l=7u  $ ties d1 to vbn above the loop's crossover: without it the follower rings
+XCF d1 vbn cap_cmim w=16u l=16u  $ ties d1 to vbn above the loop crossover: at 7u square the follower loop had only 41 to 43 deg
 
 * rate = 0 core
 * Every core device grows tenfold in fingers of its own width, so the current a branch

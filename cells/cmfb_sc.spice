@@ -37,11 +37,4 @@ XM15 outn rst vcm avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 XM16 outn rst_b vcm avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM17 vcmfb rst rstmid avss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ stacked: the off pair leaks far less
 XM18 rstmid rst vbn avss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* wire loads
-XC1 vcmfb avss cparasitic c=1f
-XC2 cstopp avss cparasitic c=0.5f
-XC3 cstopn avss cparasitic c=0.5f
-XC4 csbotp avss cparasitic c=0.5f
-XC5 csbotn avss cparasitic c=0.5f
 .ends cmfb_sc

@@ -50,15 +50,4 @@ XM21 boostp sinkp bsp avdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=
 XM22 mirp tailc bsp avdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM23 mirp mirp avss avss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM24 boostp mirp avss avss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* wire loads
-XC1 foldn avss cparasitic c=1f
-XC2 foldp avss cparasitic c=1f
-XC3 tail avss cparasitic c=1f
-XC4 outn avss cparasitic c=2f
-XC5 outp avss cparasitic c=2f
-XC6 vddi avss cparasitic c=2f
-XC7 boostn avss cparasitic c=1f
-XC8 boostp avss cparasitic c=1f
-XC9 tailc avss cparasitic c=1f
 .ends ota_fc

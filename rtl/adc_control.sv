@@ -71,7 +71,7 @@ module adc_control (
     if (hold) wake_sync <= 2'b00;
     else      wake_sync <= {wake_sync[0], 1'b1};
 
-  assign awake = wake_sync[1];
+  assign awake = wake_sync[1] & ~hold;
   assign sleep = ~awake;
 
   // Slot counter. In the wait, phase counts the wait phases 1..5; wait phase 5 samples like phase 8.

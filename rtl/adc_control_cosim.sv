@@ -12,7 +12,11 @@ module adc_control_cosim (
 );
 
   logic [43:0] dout;
+  logic        sleep;
 
+  // Bit 43 carries awake, not sleep: ngspice starts every d_cosim output at 0 before the logic has run,
+  // and the bridge turns that 0 into a parked macro.
+  assign dout[43]  = ~sleep;
   assign dout_high = dout[43:12];
   assign dout_low  = dout[11:0];
 
@@ -26,7 +30,7 @@ module adc_control_cosim (
       .cmp_a_lo (din[2]),
       .cmp_b_hi (din[1]),
       .cmp_b_lo (din[0]),
-      .sleep    (dout[43]),
+      .sleep    (sleep),
       .rate     (dout[42]),
       .tap      (dout[41:38]),
       .s2d_top  (dout[37]),

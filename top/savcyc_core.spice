@@ -52,6 +52,14 @@ Xdstra l_stra stra stra_b dvdd dvss drivers
 Xdstrb l_strb strb strb_b dvdd dvss drivers
 Xdsgn l_sgn sgn sgn_b dvdd dvss drivers
 
+* level shifters to avdd
+* Every gate on the analog side that these nets reach, PMOS or not, takes the shifted copy. A PMOS
+* with its source on avdd and its gate at dvdd would conduct whenever AVDD is the higher supply.
+Xlsleep sleep sleep_b sleep_av sleep_av_b avdd avss level_shift
+Xlrate rate_a rate_ab rate_av rate_av_b avdd avss level_shift
+Xlstra stra stra_b stra_av stra_av_b avdd avss level_shift
+Xlstrb strb strb_b strb_av strb_av_b avdd avss level_shift
+
 * output buffers
 Xocode7 l_code7 code7 code7_b dvdd dvss drivers
 Xocode6 l_code6 code6 code6_b dvdd dvss drivers
@@ -64,8 +72,8 @@ Xocode0 l_code0 code0 code0_b dvdd dvss drivers
 Xovalid l_valid valid valid_b dvdd dvss drivers
 
 * bias and thresholds
-Xbias vbn vbncas vbp vbpcas rate_a sleep sleep_b avdd avss bias_gen
-Xladder vrefp vrefn thh thl sleep sleep_b avdd avss ladder
+Xbias vbn vbncas vbp vbpcas rate_av sleep_av sleep_av_b avdd avss bias_gen
+Xladder vrefp vrefn thh thl sleep_av sleep_av_b avdd avss ladder
 
 * S2D on OTA1
 Xs2d ain0 ain1 ain2 ain3 vcm sum1p sum1n out1p out1n tap0 tap0_b tap1 tap1_b tap2 tap2_b tap3 tap3_b
@@ -73,23 +81,23 @@ Xs2d ain0 ain1 ain2 ain3 vcm sum1p sum1n out1p out1n tap0 tap0_b tap1 tap1_b tap
 
 * MDAC1 samples OTA2's output
 Xcore1 sum1p sum1n out1p out1n out1p out1n b11p b11n b12p b12n vcm vbn vbncas vbp vbpcas
-+ chg1 chg1_b shr1 shr1_b cmr1 cmr1_b ufb1 ufb1_b sleep avdd avss mdac_core
++ chg1 chg1_b shr1 shr1_b cmr1 cmr1_b ufb1 ufb1_b sleep_av avdd avss mdac_core
 Xsw1 sum1p sum1n out1p out1n b11p b11n b12p b12n out2p out2n vrefp vrefn vcm
 + samp1 samp1_b fb1 fb1_b dacp1 dacp1_b dacm1 dacm1_b dacz1 dacz1_b osh1 osh1_b rst1 rst1_b
 + avdd avss mdac_switches
 
 * MDAC2 samples OTA1's output
 Xcore2 sum2p sum2n out2p out2n out2p out2n b21p b21n b22p b22n vcm vbn vbncas vbp vbpcas
-+ chg2 chg2_b shr2 shr2_b cmr2 cmr2_b ufb2 ufb2_b sleep avdd avss mdac_core
++ chg2 chg2_b shr2 shr2_b cmr2 cmr2_b ufb2 ufb2_b sleep_av avdd avss mdac_core
 Xsw2 sum2p sum2n out2p out2n b21p b21n b22p b22n out1p out1n vrefp vrefn vcm
 + samp2 samp2_b fb2 fb2_b dacp2 dacp2_b dacm2 dacm2_b dacz2 dacz2_b osh2 osh2_b rst2 rst2_b
 + avdd avss mdac_switches
 
 * Comparator pairs: hi trips at +Vref/4 and lo at -Vref/4. Pair B's lo comparator takes the sign decision.
-Xcah out1p out1n thh thl vcm avss avdd stra sleep qah avdd avss comparator_sa
-Xcal out1p out1n thl thh vcm avss avdd stra sleep qal avdd avss comparator_sa
-Xcbh out2p out2n thh thl vcm avss avdd strb sleep qbh avdd avss comparator_sa
-Xcbl out2p out2n thl thh vcm sgn sgn_b strb sleep qbl avdd avss comparator_sa
+Xcah out1p out1n thh thl vcm avss avdd stra_av sleep_av qah avdd avss comparator_sa
+Xcal out1p out1n thl thh vcm avss avdd stra_av sleep_av qal avdd avss comparator_sa
+Xcbh out2p out2n thh thl vcm avss avdd strb_av sleep_av qbh avdd avss comparator_sa
+Xcbl out2p out2n thl thh vcm sgn sgn_b strb_av sleep_av qbl avdd avss comparator_sa
 
 * wire loads of the long runs
 XCwo1p out1p avss cparasitic c=10f
