@@ -79,10 +79,6 @@ CVALID valid 0 20f
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vavdd) i(vdvdd) i(vrefp_src) i(vrefn_src) i(vvcm_src)
 
-* Gear stops with a time step too small at the first CLK edges once the logic is on transistors.
-* Trapezoidal integration gets further, and its ringing in the supply currents cancels in the averages
-* because trap conserves charge over every step.
-.options klu method=trap
 .tran {tclk/8} {tstop}
 
 .control
