@@ -154,3 +154,165 @@ only the requirements, the plan and this list of changes worked cases through th
        about 824 us.
      - None yet. A two-flop synchroniser on RATE and CH, with a reset value.
      - Not run. Logic bench case with RATE toggled within 1 ns of the wake edge (pending).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read and measured as at a design review: a CI run on a clean clone, segments of the
+whole-macro transient with their ngspice statistics, the AVDD current of each block over the first conversion
+after wake-up, and twelve DC levels at tt outside the benches. A second reviewer then worked cases through the
+plan's second and third steps (S1 to S4). Runs named below are `signoff` runs; "the CI run" is the run of
+.ci/run on a clean clone recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what was run
+   * - V1
+     - high
+     - The comparator's output SR latch had no defined state before its first strobe. From a symmetric
+       operating point it sat at mid-rail and each comparator drew 7.6 uA from AVDD until it strobed.
+     - XM31 clears qa while sleep is asserted, so every latch is defined whenever it is not strobing. The
+       operating point is now taken asleep (see the co-simulation note in failures.rst).
+     - sleep at ff in the CI run, with PD at clock 30, before the first strobe. The power row has no figure
+       yet (pending), so the current saved is not measured over a conversion.
+   * - V2
+     - high
+     - The whole-macro transient was slow (about 160 accepted timepoints a clock) and stopped with timestep
+       too small in one mismatch sample and in convert_400 at ff, and its operating point converged only
+       through ngspice's transient fallback.
+     - The logic's outputs are parked at the operating point, the first level shifter (which stopped the
+       slow corner's operating point) was replaced, and xtrtol = 7 restores the transient tolerance that
+       ngspice cuts for XSPICE devices.
+     - Every whole-macro bench at the three corners and the 8 samples in the CI run. The operating point at
+       ss still needs the transient fallback. A recorded comparison of option sets and the tracing of each
+       stop to its device were not completed (see the CPU ledger).
+   * - V3
+     - high
+     - The binding power row had no value, because the power bench was a make target that never finished.
+     - The power bench is a CI bench over clocks 42 to 106 with the logic as kit cells.
+     - Run in CI, but the transient stops with timestep too small at vrefp in the first clocks, so the row
+       still has no figure (pending).
+   * - V4
+     - medium
+     - ota_loop was biased by ideal sources at 4 kS/s only.
+     - ota_loop takes its bias from bias_gen, runs at both rates and prints the worst of the three states
+       and both rates. The local loops (gain boosters, bias follower) got their own bench and rows.
+     - ota_loop at the three corners in the CI run, on the extracted core. local_loops at the three corners
+       with --schematic outside CI: the follower met 60 degrees after XCF grew, the boosters did not
+       (pending).
+   * - V5
+     - medium
+     - The transfer sat 0.15 to 0.5 LSB early at tt.
+     - Not found yet. The convert benches now hold levels at k + 0.15 and k + 0.85 LSB near both ends and
+       at mid-scale, so a shift beyond 0.15 LSB shows as a 1 LSB error there.
+     - convert_4k and convert_400 at every corner and sample in the CI run. The cause was not traced.
+   * - V6
+     - medium
+     - Every corner tied AVDD to DVDD, so the DVDD-gated PMOS cut-offs were never seen with AVDD 0.24 V
+       higher.
+     - Level shifters put sleep, rate and the strobes on AVDD for every AVDD-side gate.
+     - sleep_split_supply (ff, 85 C, AVDD = 1.32 V, DVDD = 1.08 V) in the CI run. The convert crossings
+       with split supplies were not run.
+   * - V7
+     - low
+     - A pending reason was stale against the CI log.
+     - Pending reasons are rewritten from each CI run.
+     - signoff/pending against the CI run recorded in the README.
+   * - S1
+     - high
+     - A RATE or CH change during sleep could be lost if the new synchroniser were reset by the sleep
+       register or read before it had the pin's value.
+     - The synchroniser, reset by RST_N alone, belongs to the logic bench's step.
+     - wake at every corner with RATE and CH changed in sleep, in the CI run. The synchroniser and its
+       logic bench cases are not built yet (pending).
+   * - S2
+     - medium
+     - The unity-feedback switches sat outside the drawn core, so coupling from an OTA output to a summing
+       node at those switches was in no netlist.
+     - They are inside mdac_core now, which is drawn and extracted. The summing nodes couple 0.25 fF to
+       the opposite output, almost all inside the switches' own source and drain metal.
+     - residue and ota_loop on the extracted core at every corner in the CI run.
+   * - S3
+     - medium
+     - The CPU plan was not measured.
+     - doc/cpu_ledger.rst records the CI run's bench times.
+     - The CI run recorded in the README.
+   * - S4
+     - low
+     - The lock held no limits for the drawn core.
+     - signoff/mdac_core.limits.toml is copied from the lock and included by signoff/mdac_core.toml.
+     - `signoff lock` and `signoff run signoff/mdac_core.toml` in the CI run.
+
+C1 is closed by the level shifters of V6.
+
+Review of the second step as built
+----------------------------------
+
+A reviewer who had only the requirements, the plan and a list of this step's changes (level shifters, the
+comparator latch clear, the parked logic at the operating point, the drawn core, the larger follower
+capacitor, the simulation options and the eight convert levels) worked cases through them by reading and
+hand arithmetic, with no simulation. Six faults were found. None is fixed in this step, and each stands
+here with the run that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what was run
+   * - B1
+     - high
+     - local_loops reads the booster devices by their schematic names, so on the extracted core it gives
+       no value. Extraction adds about 11 fF on boostn and boostp but also 16 to 19 fF on sinkn and sinkp,
+       and a two-pole fit to the schematic runs puts the extracted booster margin near 52 to 57 degrees.
+     - Draw about 30 fF from each booster output to AVSS in the core, sized on the extracted netlist, and
+       let local_loops find its devices by their terminal nets.
+     - Not run on the extracted core. booster_phase_margin and follower_phase_margin stand in
+       signoff/pending.
+   * - B2
+     - medium
+     - The power transient stops at vrefp in the first clocks. The trap run shows repeated singular-matrix
+       warnings at the internal node of the ladder's rhigh unit next to the sleep switch (R8) just before,
+       and the first cut's stop at ss came 0.3 us after the same edge. xtrtol = 7 is not proven at ss.
+     - Reproduce on the ladder, its switch and the pin network alone and remove the stop at that device.
+     - Not run. The power row stands in signoff/pending.
+   * - B3
+     - low
+     - The sleep bridge has its levels swapped (out_low = DVDD, out_high = 0). The XSPICE bridge computes
+       its ramp from out_high - out_low, so each l_sleep edge becomes a one-step jump and its 1 ns ramp is
+       lost.
+     - Bridge l_awake with the normal levels and invert it with a transistor stage on DVDD.
+     - Not run. The drivers buffer l_sleep, so the analog side sees driver edges either way.
+   * - B4
+     - low
+     - awake = wake_sync[1] & ~hold puts the PD pin on every asynchronous reset of the sequencer. A PD runt
+       shorter than wake_sync's reset-to-Q can reset part of the sequencer while wake_sync[1] stays 1, so
+       awake returns out of step with CLK.
+     - Reset the sequencer from wake_sync[1] alone and use ~hold only in the output gating.
+     - Not run. A logic bench case with a 0.1 ns PD pulse on the gate netlist (logic bench not built yet).
+   * - B5
+     - low
+     - The power bench reads last_code at the edge where CODE is registered, so it prints the reset value.
+     - Read half a clock later and fail the run unless the code is the expected one.
+     - Not run. The power bench has no figure yet.
+   * - B6
+     - low
+     - With AVDD up and DVDD still at 0, each level shifter has in = in_b = 0 and both outputs can sit low,
+       so XM31 is off and the comparator latches can rest at mid-rail until DVDD comes up.
+     - A few fF from shift_b to AVSS so the shifter powers up asleep, or DVDD first in the datasheet.
+     - Not run. A bias_startup copy with AVDD ramped and DVDD held at 0 for 50 us.
+
+Found sound by the same reviewer: the shifters' drive at ss, 0 C with AVDD 0.24 V above DVDD (about 2 to 1)
+and their sleep leakage, the remaining DVDD-driven gates (all with sources between 0.2 and 0.9 V), the latch
+clear, the release sequence from the parked operating point, the capacitor array's centroids and the
+extracted C1/C2 (near 0.999), the follower capacitor against a hand model (about 70 degrees at 16 um), and
+the pairing of the eight convert levels with their channels.

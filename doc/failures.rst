@@ -121,3 +121,54 @@ The plan expected about 20 s of ngspice a conversion. With about 600 PSP transis
 about 40 timepoints at every CLK edge and 3 to 8 s a clock, which is 4 to 8 minutes a conversion. The
 drivers cell went from 14 stacked devices to 4, and the CI convert benches hold one DC level a channel
 (the span ends and 127.15 and 128.85 LSB), while the sixteen-level sweep is a make target.
+
+Whole-macro operating point with the logic unknown
+--------------------------------------------------
+
+ngspice starts every d_cosim output at 0 before the logic has run, and the logic's sleep output was 0 for
+awake, so every operating point of the whole macro was taken with the bias on and every switch open. The
+summing nodes and the comparator latches then had no defined state, and at the slow corner the operating
+point and its transient fallback both failed (NaN on most nodes). The co-simulation shell now carries
+awake on that bit and the bridge swaps the levels, so a 0 parks the macro, and the logic holds awake low
+whenever RST_N or PD is asserted, without waiting for a clock edge.
+
+Level shifter stops the operating point at the slow corner
+----------------------------------------------------------
+
+The first level shifter to AVDD had a series PMOS on each input above its cross-coupled pull-ups. With it
+the whole macro's operating point at ss, 0 C failed even through the transient fallback, while the same
+deck without the shifters converged. A plain cross-coupled shifter with narrow, long pull-ups converged,
+and its stacked NMOS pull-downs still win with DVDD 0.24 V below AVDD.
+
+Follower loop of the bias generator at 41 degrees
+-------------------------------------------------
+
+The return ratio of the vbn follower in bias_gen, measured at a replica's gate with the real loads, gave
+only 41 to 43 degrees of phase margin at 4 kS/s, with its crossover near 660 kHz. Ten times the follower
+current did not help, so the vbn pole is not what limits it. XCF, which ties d1 to vbn, is now 16 um
+square instead of 7 um, which gave 64.5 degrees at ss and 66.7 degrees at tt.
+
+Gain-booster loops at 37 degrees
+--------------------------------
+
+The boosters' loops in ota_fc cross near 15 MHz, where the booster output (boostn, boostp) carries only
+about 1 fF against the mirror node and the sink's gate load, so they have 37 to 39 degrees of phase margin
+at 4 kS/s. About 30 fF from each booster output to AVSS gave 73 to 74 degrees on a copy of the cell with the
+OTA loop margins unchanged. It is not in the drawn core yet, so the booster row stays pending.
+
+Power bench stops at the first clock edges
+------------------------------------------
+
+With the logic as 380 kit cells on transistors, the power transient stops with timestep too small at node
+vrefp at the second CLK edge with trapezoidal integration and KLU, and at the third with gear. The
+co-simulated decks pass the same edges, so the kit-cell logic's switching is the likely trigger, but the
+cause was not found within this step and the power row has no figure yet.
+
+Lumped wire loads removed with the drawn core
+---------------------------------------------
+
+LVS refuses the cparasitic wire loads in a drawn cell's schematic, so they left ota_fc, cmfb_sc and
+mdac_core. Any bench that still simulates mdac_core as a schematic now runs it without wire capacitance,
+which made the operating points harder (the ota_loop operating point took three times the iterations).
+Every configuration now takes mdac_core as extracted (parasitics = "c"), where the folding nodes carry
+16 to 22 fF and the summing nodes about 28 fF.

@@ -18,29 +18,38 @@ and one SystemVerilog block sequences the switches and adds the redundant decisi
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). They are from one run of .ci/run on a
-clean clone (`signoff run signoff/savcyc.toml`), except the typical corner of convert_4k and convert_400, which
-that run cut off at its 30-minute limit and which come from `signoff sim signoff/savcyc.toml BENCH --corner
-tt_1p20V_27C` on the same tree (31 and 20 minutes). The convert benches now allow 60 minutes a run.
-Rows that are not met or not built yet stand in [signoff/pending](signoff/pending) with their reason. The
-planted fault (the ladder's sleep switch on the wrong polarity) was caught by the sleep row.
+The figures below come from one run of .ci/run on a clean clone of this tree (HOME empty, the whole of
+`signoff run` on signoff/mdac_core.toml and signoff/savcyc.toml), except where a row names a
+`signoff sim` run. mdac_core is drawn (layout/mdac_core.py) and every bench simulates it as extracted
+(capacitance only); every other block is a schematic with estimated wire loads. Rows that are not met or
+not built yet stand in [signoff/pending](signoff/pending) with their reason. Both planted faults (the
+ladder's sleep switch on the wrong polarity, and one C1 unit of the drawn core wired to the C2 net) were
+caught.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| codes_4k, DC codes at 4 kS/s | at most 1 LSB | 1 (tt), 0 (ss), 1 (ff) | schematic, convert_4k (tt from a signoff sim run) | met on the schematic |
-| convert_typical, the same at tt alone | at most 1 LSB | 1 | schematic, signoff sim convert_4k at tt | met on the schematic |
-| codes_mismatch, 8 fixed-seed samples at tt | at most 1 LSB | 0 or 1 on samples 1 to 5; 6 and 7 not finished; sample 8 stops with timestep too small | schematic, CI convert_4k | pending |
-| codes_400, DC codes at 400 S/s | at most 1 LSB | 0 (tt), 0 (ss); ff stops with timestep too small | schematic, CI convert_400 (tt from a signoff sim run) | pending |
-| residue_error | at most 0.25 LSB | 0.044 (tt), 0.095 (ss), 0.055 (ff) | schematic, CI residue | met on the schematic; the extracted core is not drawn yet |
-| ota_phase_margin | at least 60 deg | 94.0 (tt), 95.3 (ss), 93.9 (ff) | schematic, CI ota_loop | met on the schematic |
-| cmfb_phase_margin | at least 60 deg | 110.5 (tt), 116.2 (ss), 109.0 (ff) | schematic, CI ota_loop | met on the schematic |
-| bias_startup | at most 100 us | 11.6 (tt), 12.2 (ss), 11.6 (ff) | schematic, CI bias_startup | met |
-| wake_up | at most 500 us | 417.0 at every corner, with CH and RATE changed in sleep; common mode 0.7 to 1.4 mV off at phase 1 | schematic, CI wake | met on the schematic |
-| sleep_current, ff, 1.32 V, 85 C | at most 200 nA | 23.2 | schematic, CI sleep | met |
-| power, tt | at most 10 uW | not measured | benches/power.sp, too long for CI | pending |
-| comparator_offset_sigma (stretch) | at most 15 mV | 6.67 over 30 samples | schematic, comparator_offset | met |
+| codes_4k, DC codes at 4 kS/s, eight levels | at most 1 LSB | 1 (tt), 1 (ss), 1 (ff): 3.85 LSB reads 4 and 252.15 LSB reads 251 | CI convert_4k, extracted core | met |
+| convert_typical, the same at tt alone | at most 1 LSB | 1 | CI convert_4k, extracted core | met |
+| codes_mismatch, 8 fixed-seed samples at tt | at most 1 LSB | 1 on samples 4, 5 and 6; samples 1, 2, 3, 7 and 8 stop with timestep too small | CI convert_4k, extracted core | pending |
+| codes_400, DC codes at 400 S/s | at most 1 LSB | 1 (ss), 1 (ff); tt stops with timestep too small at 5.12 ms | CI convert_400, extracted core | pending |
+| residue_error | at most 0.25 LSB | 0.224 (tt), 0.257 (ss), 0.349 (ff) | CI residue, extracted core (0.044 to 0.095 on the schematic before) | missed at ss and ff, pending |
+| ota_phase_margin | at least 60 deg | 91.0 (tt), 92.6 (ss), 90.0 (ff), worst of three states and both rates | CI ota_loop, extracted core, bias from bias_gen | met |
+| cmfb_phase_margin | at least 60 deg | 107.5 (tt), 109.3 (ss), 105.5 (ff) | CI ota_loop, extracted core | met |
+| core_phase_margin (drawn core) | at least 60 deg | 91.0 (tt), 92.6 (ss), 90.0 (ff) | CI ota_loop in mdac_core.toml; its bias and loads are schematic | pending |
+| mdac_core DRC, LVS | zero errors, match | 0 errors, match (67 devices, 26 ports) | CI mdac_core.toml | met |
+| bias_startup | at most 100 us | 11.8 (tt), 26.7 (ss), 11.8 (ff) | CI bias_startup | met |
+| wake_up | at most 500 us | 417.0 at every corner, with CH and RATE changed in sleep | CI wake, extracted core | met |
+| sleep_current, ff, 1.32 V, 85 C | at most 200 nA | 30.5 | CI sleep | met |
+| sleep_split_supply, ff, AVDD 1.32 V, DVDD 1.08 V | at most 200 nA | 30.5 | CI sleep | met |
+| power, tt | at most 10 uW | no value: the transient stops at the second CLK edge | CI power | pending |
+| booster_phase_margin | at least 60 deg | 36.7 (tt), 37.4 (ss) at 4 kS/s | signoff sim local_loops --schematic | missed, pending |
+| follower_phase_margin | at least 60 deg | 66.7 (tt), 64.5 (ss) | signoff sim local_loops --schematic | met on the schematic, pending |
+| comparator_offset_sigma (stretch) | at most 15 mV | 6.66 over 30 samples | CI comparator_offset | met |
 | sndr_model, model_agreement, logic and flow rows | | not built | | pending |
 
+With the latches cleared in sleep, the sleep bench at ff read 3.11 uA from AVDD while awake in the wake-up wait,
+before any strobe. The power row, which would show the same over a conversion, has no figure yet. The bench times of the CI run
+are in [doc/cpu_ledger.rst](doc/cpu_ledger.rst).
 
 ## Set-up
 
@@ -53,7 +62,7 @@ Two commands on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the logic and converts all four channels at 4 kS/s at the typical corner, printing each code beside its tap level and the ideal code (about 30 minutes of ngspice) |
+| `make convert` | builds the logic and the drawn core and converts eight levels over the four channels at 4 kS/s at the typical corner, printing each code beside its tap level and the ideal code (about 17 minutes of ngspice) |
 | `make test` | builds the logic and runs the tests of our measurements (`.ci/run` calls it, then `signoff run` on every configuration in signoff/) |
 
 `make convert-sweep CORNER=...` runs the sixteen-level sweep (levels at k + 0.15 and k + 0.85 LSB near both
@@ -63,10 +72,11 @@ span ends and at mid-scale) at one corner, which is too long for CI.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a file: ota_fc, cmfb_sc, mdac_core, mdac_switches, s2d, comparator_sa, ladder, bias_gen, drivers |
+| cells/ | one subcircuit a file: ota_fc, cmfb_sc, mdac_core, mdac_switches, s2d, comparator_sa, ladder, bias_gen, drivers, level_shift |
 | top/ | savcyc_core (analog core with its buffers) and savcyc (core plus the logic through d_cosim) |
 | rtl/ | adc_control.sv and its d_cosim shell |
 | benches/ | plain ngspice decks, one a figure |
+| layout/ | mdac_core.py, which draws the MDAC core with the kit's PCells (`make layout`), and the script of its picture |
 | measure/ | Python that turns bench output into figures, with its tests in tests/ |
 | signoff/ | savcyc.toml, the copied locked limits, and the pending list |
 | doc/ | design review record, design failures |
