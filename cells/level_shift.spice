@@ -11,8 +11,8 @@ XMN2B dn2 in_b avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28
 
 * cross-coupled pull-ups
 * Narrow and long, so the stacked pull-downs win with DVDD 0.24 V below AVDD at ss, 0 C. The cell
-* has no series PMOS on the inputs and no stacked output inverters: with both, the whole-macro
-* operating point at ss, 0 C found no solution, even by its transient fallback.
+* has neither a series PMOS on the inputs nor stacked output inverters, because with both the
+* whole-macro operating point at ss, 0 C found no solution, even by its transient fallback.
 XMP1 shift_b shift avdd avdd sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP2 shift shift_b avdd avdd sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
