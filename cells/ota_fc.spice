@@ -50,4 +50,10 @@ XM21 boostp sinkp bsp avdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=
 XM22 mirp tailc bsp avdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM23 mirp mirp avss avss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM24 boostp mirp avss avss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* booster compensation
+* The top plates are on avss. With them on the booster outputs the operating point of the loop bench
+* at ss did not converge.
+XCBN avss boostn cap_cmim w=4.4u l=4.4u  $ 30 fF: about 73 deg of booster margin, against 37 deg on the bare 1 fF node
+XCBP avss boostp cap_cmim w=4.4u l=4.4u  $ 30 fF, as XCBN
 .ends ota_fc
