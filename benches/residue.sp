@@ -23,6 +23,11 @@ MDAC2 residue error at 4 kS/s, driven by the S2D on OTA1 and loaded by MDAC1
 VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {dvdd}
 
+* The C1/C2 core below takes the place of the residue circuit only after the transient (alterparam
+* and reset), so that its devices cost the transient nothing.
+.param ratio_run=0
+.if (ratio_run == 0)
+
 * references through 500 ohm, 20 pF at each pin
 VREFP_SRC vrefp_src 0 0.75
 VREFN_SRC vrefn_src 0 0.45
@@ -103,6 +108,20 @@ XCwvcm vcm 0 cparasitic c=20f
 XCwrp vrefp 0 cparasitic c=20f
 XCwrn vrefn 0 cparasitic c=20f
 
+.else
+
+* C1/C2 of a spare core: summing nodes held at VCM, C1 plates driven, then C2 plates, every other pin
+* at a DC level with the OTA asleep
+VSUMP ratio_sump 0 {vcm_level}
+VSUMN ratio_sumn 0 {vcm_level}
+VC1 ratio_b1 0 {vcm_level} ac 1
+VC2 ratio_b2 0 {vcm_level} ac 0
+VOUT ratio_out 0 {vcm_level}
+Xratio ratio_sump ratio_sumn ratio_out ratio_out ratio_out ratio_out ratio_b1 ratio_b1 ratio_b2 ratio_b2
++ ratio_out 0 0 avdd avdd 0 dvdd 0 dvdd 0 dvdd 0 dvdd avdd avdd 0 mdac_core
+
+.endif
+
 * The step is held to a quarter of the usual one. Before every clock 0 was shorted, the OTA swung toward a
 * rail in the gap after an amplify phase and with tclk/8 steps the solver stopped there (timestep too
 * small); the limit stays, since this sequence has not been run with the larger step since.
@@ -128,5 +147,23 @@ let target = v(ain0_src)-v(vcm_src)
 set wr_singlescale
 set wr_vecnames
 wrdata residue.txt ufb1 samp1 ufb2 samp2 dacp2 dacm2 dacz2 out1p out1n out2p out2n vrefp vrefn target
+
+* C1/C2 from the summing-node currents
+alterparam ratio_run=1
+reset
+ac lin 1 1meg 1meg
+set c1_plot = $curplot
+alter vc1 acmag=0
+alter vc2 acmag=1
+ac lin 1 1meg 1meg
+let c1_c2_ratio_p = mag({$c1_plot}.vsump#branch/vsump#branch)
+let c1_c2_ratio_n = mag({$c1_plot}.vsumn#branch/vsumn#branch)
+let c1_c2_mismatch_pct = 100*abs(c1_c2_ratio_p-1)
+if abs(c1_c2_ratio_n-1) > abs(c1_c2_ratio_p-1)
+  let c1_c2_mismatch_pct = 100*abs(c1_c2_ratio_n-1)
+end
+echo "c1_c2_ratio_p = $&c1_c2_ratio_p"
+echo "c1_c2_ratio_n = $&c1_c2_ratio_n"
+echo "c1_c2_mismatch_pct = $&c1_c2_mismatch_pct"
 .endc
 .end
