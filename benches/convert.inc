@@ -4,6 +4,7 @@
 .param td={tclk/2}
 .param lsb={0.6/256}
 .param tstop={td+558*tclk}
+.csparam ts2d={td+49.75*tclk}
 
 * supplies
 VAVDD avdd 0 {vdd}
@@ -69,10 +70,22 @@ CCODE1 code1 0 20f
 CCODE0 code0 0 20f
 CVALID valid 0 20f
 
+* pacing breakpoints 20 ns ahead of every CLK edge
+* An edge reached by one long step could fail Newton, and then no shorter step recovered (timestep too
+* small). These breakpoints make every CLK edge arrive by short steps.
+VPACE pace 0 pulse(0 1 {td-20n} 20n {tclk/2-20n} 0 {tclk/2})
+RPACE pace 0 1k
+
 .tran {tclk/8} {tstop}
 
 .control
 run
+rusage all
+
+* OTA1's output late in the first S2D transfer (AIN0 at the bottom of the span), an analog figure beside the codes
+let s2d_out = 1000*(v(xadc.xcore.out1p)-v(xadc.xcore.out1n))
+meas tran s2d_output_mv find s2d_out at=$&ts2d
+
 linearize v(clk) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(ch1) v(ch0) v(ain0_src) v(ain1_src) v(ain2_src) v(ain3_src)
 let clk = v(clk)
 let valid = v(valid)

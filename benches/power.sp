@@ -79,6 +79,12 @@ CVALID valid 0 20f
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vavdd) i(vdvdd) i(vrefp_src) i(vrefn_src) i(vvcm_src)
 
+* pacing breakpoints 20 ns ahead of every CLK edge
+* An edge reached by one long step could fail Newton, and then no shorter step recovered (timestep too
+* small). These breakpoints make every CLK edge arrive by short steps.
+VPACE pace 0 pulse(0 1 {td-20n} 20n {tclk/2-20n} 0 {tclk/2})
+RPACE pace 0 1k
+
 .tran {tclk/8} {tstop}
 
 .control
