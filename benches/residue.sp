@@ -130,6 +130,7 @@ Xratio ratio_sump ratio_sumn ratio_out ratio_out ratio_out ratio_out ratio_b1 ra
 .control
 set num_threads=1
 run
+rusage all
 let ufb1 = v(ufb1)
 let samp1 = v(samp1)
 let ufb2 = v(ufb2)

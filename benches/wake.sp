@@ -70,6 +70,7 @@ RPACE pace 0 1k
 
 .control
 run
+rusage all
 linearize v(clk) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(ch1) v(ch0) v(ain0_src) v(ain1_src) v(ain2_src) v(ain3_src) v(pd) v(vcm) v(xadc.xcore.out1p) v(xadc.xcore.out1n) v(xadc.xcore.out2p) v(xadc.xcore.out2n)
 let clk = v(clk)
 let valid = v(valid)

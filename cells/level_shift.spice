@@ -23,8 +23,12 @@ XMO2P out_b shift avdd avdd sg13_lv_pmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.
 XMO2N out_b shift avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire loads
-XC1 shift avss cparasitic c=0.5f
-XC2 shift_b avss cparasitic c=0.5f
+* Every internal node carries one. With only device capacitance on the latch and the stack nodes, the
+* whole-macro transient stopped (timestep too small) at strobe edges, where the shifters flip.
+XC1 shift avss cparasitic c=1f
+XC2 shift_b avss cparasitic c=1f
 XC3 out avss cparasitic c=2f
 XC4 out_b avss cparasitic c=2f
+XC5 dn1 avss cparasitic c=0.5f
+XC6 dn2 avss cparasitic c=0.5f
 .ends level_shift

@@ -32,6 +32,14 @@ XPkp topp trk_b vcm avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XNkn topn trk vcm avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPkn topn trk_b vcm avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* top plates to VCM whenever the top-plate switches are open
+* In sleep every control is low, and the top plates were then held only by capacitors and off switches,
+* which left the whole-macro operating point at ss, 0 C without a solution. Minimum size, since they only
+* set a DC level. Held off, each leaks about a seventh as much as a tracking NMOS, and each turns off as
+* its top-plate switch closes, while OTA1 is in unity feedback.
+XNhp topp top_b vcm avss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XNhn topn top_b vcm avss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * C4 reset
 XNrp c4p c4rst vcm avss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPrp c4p c4rst_b vcm avdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -314,6 +314,50 @@ nodesets on both sides of the four level shifters (sleep, rate, stra, strb). The
 Note that neither whole-macro run at ss, 0 C with AVDD = 1.32 V got through (wake stopped and convert_4k
 found no operating point).
 
+Reruns after the fixes
+----------------------
+
+Three of the misses were run again on later trees. The residue misses came from the first drawn core,
+whose n and p halves were not mirror images (doc/failures.rst). On the mirrored core, with the whole-macro
+benches reaching every CLK edge by short steps, ``signoff sim sweeps/crossings.toml`` gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figure
+     - Result
+     - Limit
+     - Status
+   * - residue
+     - ss_bcs_1p08V_0C
+     - error_lsb
+     - 0.228
+     - at most 0.25
+     - met
+   * - residue
+     - ff_wcs_1p32V_85C
+     - error_lsb
+     - 0.162
+     - at most 0.25
+     - met
+   * - wake
+     - ss_1p32V_0C
+     - wake_us
+     - 417.0
+     - at most 500
+     - met
+
+The operating point at ss, 0 C failed because the S2D's top plates (topp, topn) float in sleep. Every S2D
+control is low then, so each plate is held only by its capacitors and four off switches, about 0.06 pS in
+all, which is below ngspice's gmin. Two minimum NMOS from each top plate to VCM, on whenever the top-plate
+switch is open, now give the plates a level in sleep. With them the operating point converges by gmin
+stepping, without the transient fallback, at ss_1p08V_0C and at ss_a1p32V_d1p08V_0C (op-only runs of the
+generated decks). convert_4k at ss_a1p32V_d1p08V_0C then found its operating point and gave a right first
+code (0 at 0 LSB), but the transient stopped at 511.8 us with timestep too small, so that crossing still
+has no figure. convert_4k at tt_a1p32V_d1p08V_27C was not rerun.
+
 Not run
 -------
 

@@ -276,15 +276,21 @@ here with the run that will cover it.
        and a two-pole fit to the schematic runs puts the extracted booster margin near 52 to 57 degrees.
      - Draw about 30 fF from each booster output to AVSS in the core, sized on the extracted netlist, and
        let local_loops find its devices by their terminal nets.
-     - Not run on the extracted core. booster_phase_margin and follower_phase_margin stand in
-       signoff/pending.
+     - Done. A 4.4 um square cap_cmim from each booster output to AVSS is drawn in the core, and
+       local_loops finds each device by its gate and drain nets in the extracted netlist. Run: signoff
+       sim local_loops on the extracted core gave 72.3 (tt) and 73.0 (ff) degrees for the boosters and
+       65.8 and 67.1 for the follower. At ss its operating point did not converge until the S2D's top
+       plates were given a level in sleep, and then gave 73.0 and 63.5 degrees.
    * - B2
      - medium
      - The power transient stops at vrefp in the first clocks. The trap run shows repeated singular-matrix
        warnings at the internal node of the ladder's rhigh unit next to the sleep switch (R8) just before,
        and the first cut's stop at ss came 0.3 us after the same edge. xtrtol = 7 is not proven at ss.
      - Reproduce on the ladder, its switch and the pin network alone and remove the stop at that device.
-     - Not run. The power row stands in signoff/pending.
+     - Run on the power deck cut to 8 us at tt: ideal resistors in place of every rhigh and rppd left
+       the stop exactly where it was, and so did holding the macro asleep, so the ladder is not its
+       cause. The stop follows the kit-cell logic's clock edges (doc/failures.rst). The power row stands
+       in signoff/pending.
    * - B3
      - low
      - The sleep bridge has its levels swapped (out_low = DVDD, out_high = 0). The XSPICE bridge computes

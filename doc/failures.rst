@@ -100,11 +100,30 @@ Whole-macro transient stops with timestep too small
 ---------------------------------------------------
 
 With ngspice's default tolerances the whole macro stopped with timestep too small at a CLK edge (trouble at
-VREFP, or a cause unrecorded), at 263 us at tt with gear and at 7 us at ss and ff with trap. Replacing the
-ladder's rhigh by ideal resistors did not help, so it is not the resistor model. Gear with reltol = 3e-4
-ran past those points and through convert_4k at all three corners, and the project's benches now use it.
-It still stops in mismatch sample 8 of convert_4k (at 289 us) and in convert_400 at ff (at 1.95 ms), so
-those two rows stand in the pending list. The residue bench also limits its step to a 32nd of a clock.
+VREFP, or a cause unrecorded), at 263 us at tt with gear and at 7 us at ss and ff with trap. Gear with
+reltol = 3e-4 ran past those points and through convert_4k at all three corners, and the project's benches
+use it. It still stopped in five of the eight mismatch samples of convert_4k (between 0.35 and 2.16 ms)
+and in convert_400 at tt (5.12 ms).
+
+Each stop comes right at or just after a CLK edge that the solver reached by one long step (up to an
+eighth of a clock), and once that timepoint fails Newton no shorter step recovers. The kit's MOS models
+are compiled Verilog-A without voltage limiting, and as far as we read ngspice's code such a device
+restarts a rejected timepoint from the failed iterate, so a wild iterate is not forgotten. The stops are
+also chaotic. Sample 3 with a maximum step of a 32nd of a clock stopped at 6.13 us, but the same deck ran
+through with any small change (0.5 fF on a level shifter node, one ladder resistor ideal, trap), and one
+such change stopped at 2.04 ms instead. Options alone never cured one.
+
+The whole-macro benches now hold a pulse source on a resistor whose corners put a breakpoint 20 ns ahead
+of every CLK edge, so every edge is reached by steps of a few ns. On the first drawn core, sample 3 then
+ran through (50,000 timepoints for 558 clocks, against 80,000 with a first source that had four corners a
+half clock), and with that first source samples 1 and 2 and convert_400 at tt ran through as well. The
+cost is about 90 accepted timepoints a clock, against about 70 before. On the mirrored core, though,
+convert_4k still stopped at tt (2.11 ms), at ss (0.32 ms) and in samples 3 and 6 (0.36 and 0.29 ms), with
+the cause unrecorded. Every one of these stops came at the falling CLK edge in clock 0 of phase 5, 6 or
+7, where the comparator strobes fall and the four level shifters on AVDD flip. The shifters' latch and
+stack nodes carried 0.5 fF or nothing, so they now carry 1 fF (shift, shift_b) and 0.5 fF (dn1, dn2) as
+estimated wire loads, as the comparator's own nodes do. Three of those decks (ss, samples 3 and 6) then ran past the points
+where they had stopped. The power bench stops even so (see below).
 
 Clock input buffer too weak for the kit-cell logic
 --------------------------------------------------
@@ -151,18 +170,28 @@ square instead of 7 um, which gave 64.5 degrees at ss and 66.7 degrees at tt.
 Gain-booster loops at 37 degrees
 --------------------------------
 
-The boosters' loops in ota_fc cross near 15 MHz, where the booster output (boostn, boostp) carries only
-about 1 fF against the mirror node and the sink's gate load, so they have 37 to 39 degrees of phase margin
-at 4 kS/s. About 30 fF from each booster output to AVSS gave 73 to 74 degrees on a copy of the cell with the
-OTA loop margins unchanged. It is not in the drawn core yet, so the booster row stays pending.
+The boosters' loops in ota_fc cross near 15 MHz, where the booster output (boostn, boostp) carried only
+about 1 fF against the mirror node and the sink's gate load, so they had 37 to 39 degrees of phase margin
+at 4 kS/s on the schematic and 53.6 to 55.1 degrees on the first drawn core. A 4.4 um square cap_cmim
+(about 30 fF) from each booster output to AVSS is now in ota_fc and drawn in the core, and the loops
+show 72.3 (tt) and 73.0 (ff) degrees on the extracted core (signoff sim local_loops). The capacitors'
+top plates sit on AVSS, since with them on the booster outputs the operating point of ota_loop at ss did
+not converge.
 
 Power bench stops at the first clock edges
 ------------------------------------------
 
-With the logic as 380 kit cells on transistors, the power transient stops with timestep too small at node
-vrefp at the second CLK edge with trapezoidal integration and KLU, and at the third with gear. The
-co-simulated decks pass the same edges, so the kit-cell logic's switching is the likely trigger, but the
-cause was not found within this step and the power row has no figure yet.
+With the logic as 380 kit cells on transistors, the power transient stops with timestep too small at the
+second rising CLK edge (5.86 us). We cut the deck to 8 us and tried it at tt. The stop stayed exactly
+there with gear or trap, reltol from 1e-3 to 1e-4, itl4 of 5 and 40, gmin of 1e-15, rshunt of 1e12,
+ideal resistors in place of every rhigh and rppd, a maximum step of 122 ns or 244 ns, the macro held
+asleep, and the logic's outputs cut from the analog core. It passed with the logic's clock held, with a
+maximum step of 10 ns (too slow for 107 clocks), and with a breakpoint 20 ns ahead of every CLK edge,
+which then stopped 0.6 ns into the third rising edge (9.77 us). The node that ngspice names moves from
+vrefp to vrefn or vcm with the options. With ngspice's debug output these stops show a nan in the
+solution, so we read the named node as a marker and not as the place. The stop is therefore tied to
+the kit-cell logic switching at a clock edge, but the device was not found and the power row has no
+figure yet.
 
 Lumped wire loads removed with the drawn core
 ---------------------------------------------
@@ -172,3 +201,40 @@ mdac_core. Any bench that still simulates mdac_core as a schematic now runs it w
 which made the operating points harder (the ota_loop operating point took three times the iterations).
 Every configuration now takes mdac_core as extracted (parasitics = "c"), where the folding nodes carry
 16 to 22 fF and the summing nodes about 28 fF.
+
+Residue offset of the first drawn core
+--------------------------------------
+
+On the first drawn core the residue error rose from 0.044 to 0.095 LSB on the schematic to 0.224 (tt),
+0.257 (ss) and 0.349 (ff) on the extracted core, with about 0.25 LSB of offset at Vin = 0. The n and p
+halves had not been routed as mirror images, and their outputs, folding nodes and sinks differed by 2 to
+6 fF, with clock wires coupling to one output only (ufb 2.1 fF to outp against 0.3 fF to outn). Averaging
+every n/p coupling in a copy of that extracted netlist brought ff to 0.131 LSB. The core is now drawn
+as one half mirrored onto the other with its nets swapped, and every pair matches within 0.02 fF. A first
+mirrored version put ufb_b on the track just under the input row, where 0.3 fF into the input gates gave
+0.292 LSB at ss, so that track now carries AVSS. The residue error is now 0.174 (ff), 0.188 (tt) and 0.199
+LSB (ss) from signoff sim residue on the extracted core. Most of what remains is a gain term from 0.25 fF
+between each output and its own summing node inside the unity-feedback switch. The bench reads the
+residue at the 50% point of the unity-feedback edge, which the edge itself still disturbs. Read 5 ns
+earlier, the same runs give 0.08 to 0.11 LSB.
+
+Operating point of the loop bench at ss
+---------------------------------------
+
+With the booster capacitors on the extracted core, the local_loops operating point at ss, 0 C no longer
+converged (gmin and source stepping failed, and the transient fallback stopped with timestep too small),
+and more gmin or source steps did not help. The S2D is part of that bench, and with its top plates held
+in sleep (below) the operating point converges and the bench gives 73.0 (boosters) and 63.5 degrees
+(follower) at ss.
+
+S2D top plates floating in sleep
+--------------------------------
+
+At ss, 0 C the whole-macro operating point found no solution by gmin or source stepping and came from
+ngspice's transient fallback, and at ss, 0 C with AVDD = 1.32 V and DVDD = 1.08 V even that failed, with
+every AVDD net at nan. In sleep every S2D control is low, so each top plate (topp, topn) is held only by
+its capacitors and four off switches, about 0.06 pS in all, below ngspice's gmin. Adding 1 Tohm to ground
+on the nodes of one block at a time found it, and only both top plates together were needed. Two
+minimum NMOS from each top plate to VCM, on whenever the top-plate switch is open, now hold the plates
+at VCM in sleep, and the operating point converges by gmin stepping at both corners. Sleep at ff rose from
+30.53 to 30.81 nA, from the VCM pin, because the held-off top-plate switch now sees VCM on its drain.
