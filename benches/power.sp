@@ -79,25 +79,33 @@ CVALID valid 0 20f
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vavdd) i(vdvdd) i(vrefp_src) i(vrefn_src) i(vvcm_src)
 
-* pacing breakpoints 20 ns ahead of every CLK edge
-* An edge reached by one long step could fail Newton, and then no shorter step recovered (timestep too
-* small). These breakpoints make every CLK edge arrive by short steps.
-VPACE pace 0 pulse(0 1 {td-20n} 20n {tclk/2-20n} 0 {tclk/2})
-RPACE pace 0 1k
+* breakpoints through every CLK edge
+* ngspice can drop the breakpoint at the end of a CLK rise (it does at the second edge here) and then
+* takes the whole edge in one step. The kit-cell clock tree then switches inside one Newton solve, and
+* with no voltage limiting in the OSDI MOS model the iterates run off to nan, which no shorter retry
+* clears. These corners at 0.4, 0.7, 1.0 and 1.3 ns into each edge keep every step through the input
+* buffer's threshold near 0.1 ns.
+VEDGE edge 0 pulse(0 1 {td+0.4n} 0.3n 0.3n 0.3n {tclk/2})
+REDGE edge 0 1k
 
 .tran {tclk/8} {tstop}
 
 .control
 set num_threads=1
 run
+rusage all
 
 * power each source delivers
 let p_avdd = -v(avdd)*i(vavdd)
 let p_dvdd = -v(dvdd)*i(vdvdd)
-let p_ref = -v(vrefp_src)*i(vrefp_src) - v(vrefn_src)*i(vrefn_src) - v(vcm_src)*i(vvcm_src)
+let p_vrefp = -v(vrefp_src)*i(vrefp_src)
+let p_vrefn = -v(vrefn_src)*i(vrefn_src)
+let p_vcm = -v(vcm_src)*i(vvcm_src)
 meas tran avdd_w avg p_avdd from=$&tbegin to=$&tend
 meas tran dvdd_w avg p_dvdd from=$&tbegin to=$&tend
-meas tran ref_w avg p_ref from=$&tbegin to=$&tend
+meas tran vrefp_w avg p_vrefp from=$&tbegin to=$&tend
+meas tran vrefn_w avg p_vrefn from=$&tbegin to=$&tend
+meas tran vcm_w avg p_vcm from=$&tbegin to=$&tend
 
 * first code, to show that the macro converted
 meas tran c7 find v(code7) at=$&tend
@@ -114,10 +122,16 @@ let code = high + (c3 gt half)*8 + (c2 gt half)*4 + (c1 gt half)*2 + (c0 gt half
 
 let avdd_uw = avdd_w*1e6
 let dvdd_uw = dvdd_w*1e6
-let ref_uw = ref_w*1e6
+let vrefp_uw = vrefp_w*1e6
+let vrefn_uw = vrefn_w*1e6
+let vcm_uw = vcm_w*1e6
+let ref_uw = vrefp_uw + vrefn_uw + vcm_uw
 let power_uw = avdd_uw + dvdd_uw + ref_uw
 echo "avdd_uw = $&avdd_uw"
 echo "dvdd_uw = $&dvdd_uw"
+echo "vrefp_uw = $&vrefp_uw"
+echo "vrefn_uw = $&vrefn_uw"
+echo "vcm_uw = $&vcm_uw"
 echo "ref_uw = $&ref_uw"
 echo "power_uw = $&power_uw"
 echo "last_code = $&code"
