@@ -123,7 +123,11 @@ the cause unrecorded. Every one of these stops came at the falling CLK edge in c
 7, where the comparator strobes fall and the four level shifters on AVDD flip. The shifters' latch and
 stack nodes carried 0.5 fF or nothing, so they now carry 1 fF (shift, shift_b) and 0.5 fF (dn1, dn2) as
 estimated wire loads, as the comparator's own nodes do. Three of those decks (ss, samples 3 and 6) then ran past the points
-where they had stopped. The power bench stops even so (see below).
+where they had stopped. In the CI run that followed, though, sample 4 and sample 7 of convert_4k still
+stopped at falling CLK edges where a strobe switches (0.289 and 0.918 ms), convert_400 at ss at a strobe
+edge (3.52 ms), and convert_400 at tt 4.4 us after the second CLK edge, while the macro wakes (63 us). So
+the level shifters were one source of these stops, not the only one, and the stops at the strobe edges are
+not cured yet.
 
 Clock input buffer too weak for the kit-cell logic
 --------------------------------------------------
@@ -181,17 +185,25 @@ not converge.
 Power bench stops at the first clock edges
 ------------------------------------------
 
-With the logic as 380 kit cells on transistors, the power transient stops with timestep too small at the
-second rising CLK edge (5.86 us). We cut the deck to 8 us and tried it at tt. The stop stayed exactly
-there with gear or trap, reltol from 1e-3 to 1e-4, itl4 of 5 and 40, gmin of 1e-15, rshunt of 1e12,
-ideal resistors in place of every rhigh and rppd, a maximum step of 122 ns or 244 ns, the macro held
-asleep, and the logic's outputs cut from the analog core. It passed with the logic's clock held, with a
-maximum step of 10 ns (too slow for 107 clocks), and with a breakpoint 20 ns ahead of every CLK edge,
-which then stopped 0.6 ns into the third rising edge (9.77 us). The node that ngspice names moves from
-vrefp to vrefn or vcm with the options. With ngspice's debug output these stops show a nan in the
-solution, so we read the named node as a marker and not as the place. The stop is therefore tied to
-the kit-cell logic switching at a clock edge, but the device was not found and the power row has no
-figure yet.
+With the logic as 380 kit cells on transistors, the power transient stopped with timestep too small at the
+second rising CLK edge (5.86 us). Options did not move it (gear or trap, reltol from 1e-3 to 1e-4, itl4 of
+5 and 40, gmin, rshunt), nor did ideal resistors for every rhigh and rppd, holding the macro asleep, or
+cutting the logic from the analog core. It passed with the logic's clock held.
+
+The first point ngspice tried after that edge was 14 ns later, so it had dropped the breakpoint at the
+end of the 2 ns rise and took the whole edge in one step. The kit-cell clock tree then has to switch
+inside one Newton solve, and the OSDI MOS model has no voltage limiting. A probe compiled with OpenVAF
+that reports any node outside -0.5 to 1.8 V at every iterate showed the CLK buffer's first stage at
+-4.4 V, the clock root and every flop's clkneg near -9.7 V, internal flop nodes at +19 V and +114 V, and
+then logic nodes up to 1e6 V and nan. Every retry starts from that nan iterate, so no shorter step clears
+it. The node that ngspice names (vrefp, vrefn or vcm) is only the first nan in the matrix order. Wire loads
+on all 384 logic nets did not help. A breakpoint 20 ns ahead of each edge passed the second edge and
+failed at the third, on a 0.8 ns step while CLK crossed the buffer's threshold.
+
+The bench now holds a pulse source on a resistor whose corners fall 0.4, 0.7, 1.0 and 1.3 ns into every
+CLK edge, rising and falling, so every step through the threshold is about 0.1 ns. With it the first 11 us
+(three rising edges) ran through at tt, and in the CI run the whole bench ran through at tt and gave
+3.66 uW. It took 59 of its 60 minutes, so the bench is now the longest run of CI.
 
 Lumped wire loads removed with the drawn core
 ---------------------------------------------
@@ -238,3 +250,12 @@ on the nodes of one block at a time found it, and only both top plates together 
 minimum NMOS from each top plate to VCM, on whenever the top-plate switch is open, now hold the plates
 at VCM in sleep, and the operating point converges by gmin stepping at both corners. Sleep at ff rose from
 30.53 to 30.81 nA, from the VCM pin, because the held-off top-plate switch now sees VCM on its drain.
+
+Codes at 400 S/s off by 2 LSB at the fast corner
+------------------------------------------------
+
+In the CI run with the S2D top-plate hold devices, the level shifters' wire loads and the mirrored core,
+convert_400 at ff, 85 C read 0 LSB as 1, 3.85 LSB as 5 and 252.15 LSB as 251, a 2 LSB error at the bottom
+of the span. The previous CI run read every level within 1 LSB at this corner, and convert_4k at ff in
+the same run is within 1 LSB, so the error grows with the tenfold longer phases, which points at a leak
+at 85 C. The cause is not traced yet, and the codes_400 row stands in signoff/pending.

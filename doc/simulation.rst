@@ -6,8 +6,9 @@ signoff/savcyc.toml, signoff/mdac_core.toml and sweeps/sweeps.toml). Gear with t
 first carried convert_4k through all three corners. xtrtol puts the truncation tolerance back to 7, since
 ngspice cuts it to 1 whenever an XSPICE device is in the deck, which doubled the timepoints of the
 whole-macro runs. The whole-macro benches (convert_4k, convert_400, wake, power and the sixteen-level
-sweep) also hold a pulse source on a 1 kohm resistor whose corners fall 20 ns ahead of every CLK edge.
-The source drives nothing else and only places breakpoints.
+sweep) also hold a pulse source on a 1 kohm resistor whose corners fall 20 ns ahead of every CLK edge,
+and the power bench one whose corners fall 0.4 to 1.3 ns into every edge. These sources drive nothing
+else and only place breakpoints.
 
 Why the pacing source
 ---------------------
@@ -43,6 +44,9 @@ They are single runs of the deck (by hand, or by ``signoff sim``), not a full co
    * - power, 107 clocks
      - four-corner pacing source
      - passes the second edge, stops 0.6 ns into the third (9.77 us)
+   * - power, cut to 11 us
+     - corners 0.4, 0.7, 1.0 and 1.3 ns into every CLK edge (as committed for power)
+     - runs through, 499 timepoints and 2656 iterations
    * - convert_4k, mismatch sample 3
      - the options above, no pacing
      - stops at 0.35 ms

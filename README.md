@@ -28,28 +28,29 @@ caught.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| codes_4k, DC codes at 4 kS/s, eight levels | at most 1 LSB | 1 (tt), 1 (ss), 1 (ff): 3.85 LSB reads 4 and 252.15 LSB reads 251 | CI convert_4k, extracted core | met |
+| codes_4k, DC codes at 4 kS/s, eight levels | at most 1 LSB | 1 (tt), 1 (ss), 1 (ff) | CI convert_4k, extracted core | met |
 | convert_typical, the same at tt alone | at most 1 LSB | 1 | CI convert_4k, extracted core | met |
-| codes_mismatch, 8 fixed-seed samples at tt | at most 1 LSB | 1 on samples 4, 5 and 6; samples 1, 2, 3, 7 and 8 stop with timestep too small | CI convert_4k, extracted core | pending |
-| codes_400, DC codes at 400 S/s | at most 1 LSB | 1 (ss), 1 (ff); tt stops with timestep too small at 5.12 ms | CI convert_400, extracted core | pending |
-| residue_error | at most 0.25 LSB | 0.224 (tt), 0.257 (ss), 0.349 (ff) | CI residue, extracted core (0.044 to 0.095 on the schematic before) | missed at ss and ff, pending |
-| ota_phase_margin | at least 60 deg | 91.0 (tt), 92.6 (ss), 90.0 (ff), worst of three states and both rates | CI ota_loop, extracted core, bias from bias_gen | met |
-| cmfb_phase_margin | at least 60 deg | 107.5 (tt), 109.3 (ss), 105.5 (ff) | CI ota_loop, extracted core | met |
-| core_phase_margin (drawn core) | at least 60 deg | 91.0 (tt), 92.6 (ss), 90.0 (ff) | CI ota_loop in mdac_core.toml; its bias and loads are schematic | pending |
-| mdac_core DRC, LVS | zero errors, match | 0 errors, match (67 devices, 26 ports) | CI mdac_core.toml | met |
-| bias_startup | at most 100 us | 11.8 (tt), 26.7 (ss), 11.8 (ff) | CI bias_startup | met |
+| codes_mismatch, 8 fixed-seed samples at tt | at most 1 LSB | 1 on samples 1, 2, 3, 5, 6 and 8; samples 4 and 7 stop with timestep too small (0.29 and 0.92 ms) | CI convert_4k, extracted core | pending |
+| codes_400, DC codes at 400 S/s | at most 1 LSB | 2 (ff): 0 LSB reads 1 and 3.85 LSB reads 5; tt and ss stop with timestep too small (63 us and 3.52 ms) | CI convert_400, extracted core | pending |
+| residue_error | at most 0.25 LSB | 0.187 (tt), 0.200 (ss), 0.174 (ff) | CI residue, extracted core | met |
+| ota_phase_margin | at least 60 deg | 91.1 (tt), 92.6 (ss), 90.0 (ff), worst of three states and both rates | CI ota_loop, extracted core, bias from bias_gen | met |
+| cmfb_phase_margin | at least 60 deg | 107.3 (tt), 109.0 (ss), 105.3 (ff) | CI ota_loop, extracted core | met |
+| core_phase_margin (drawn core) | at least 60 deg | 91.1 (tt), 92.6 (ss), 90.0 (ff) | CI ota_loop in mdac_core.toml; its bias and loads are schematic | pending |
+| mdac_core DRC, LVS | zero errors, match | 0 errors, match | CI mdac_core.toml | met |
+| bias_startup | at most 100 us | 11.8 (tt), 26.7 (ss), 11.9 (ff) | CI bias_startup | met |
 | wake_up | at most 500 us | 417.0 at every corner, with CH and RATE changed in sleep | CI wake, extracted core | met |
-| sleep_current, ff, 1.32 V, 85 C | at most 200 nA | 30.5 | CI sleep | met |
-| sleep_split_supply, ff, AVDD 1.32 V, DVDD 1.08 V | at most 200 nA | 30.5 | CI sleep | met |
-| power, tt | at most 10 uW | no value: the transient stops at the second CLK edge | CI power | pending |
-| booster_phase_margin | at least 60 deg | 36.7 (tt), 37.4 (ss) at 4 kS/s | signoff sim local_loops --schematic | missed, pending |
-| follower_phase_margin | at least 60 deg | 66.7 (tt), 64.5 (ss) | signoff sim local_loops --schematic | met on the schematic, pending |
+| sleep_current, ff, 1.32 V, 85 C | at most 200 nA | 30.8 | CI sleep | met |
+| sleep_split_supply, ff, AVDD 1.32 V, DVDD 1.08 V | at most 200 nA | 30.8 | CI sleep | met |
+| power, tt | at most 10 uW | 3.66 (AVDD 2.98, DVDD 0.63, references 0.04) | CI power, logic as kit cells | met |
+| booster_phase_margin | at least 60 deg | 72.3 (tt), 73.0 (ss), 73.0 (ff), worst of both sides, both OTAs and both rates | CI local_loops, extracted core | met |
+| follower_phase_margin | at least 60 deg | 65.8 (tt), 63.5 (ss), 67.1 (ff) | CI local_loops, extracted core | met |
 | comparator_offset_sigma (stretch) | at most 15 mV | 6.66 over 30 samples | CI comparator_offset | met |
 | sndr_model, model_agreement, logic and flow rows | | not built | | pending |
 
-With the latches cleared in sleep, the sleep bench at ff read 3.11 uA from AVDD while awake in the wake-up wait,
-before any strobe. The power row, which would show the same over a conversion, has no figure yet. The bench times of the CI run
-are in [doc/cpu_ledger.rst](doc/cpu_ledger.rst).
+The crossing corners (slow silicon at the high supply, fast at the low one, passives against transistors,
+and split supplies) were run once outside CI and are recorded in [doc/crossings.rst](doc/crossings.rst).
+The simulation settings and the runs that chose them are in [doc/simulation.rst](doc/simulation.rst), and
+the bench times of the CI run in [doc/cpu_ledger.rst](doc/cpu_ledger.rst).
 
 ## Set-up
 
@@ -79,7 +80,7 @@ span ends and at mid-scale) at one corner, which is too long for CI.
 | layout/ | mdac_core.py, which draws the MDAC core with the kit's PCells (`make layout`), and the script of its picture |
 | measure/ | Python that turns bench output into figures, with its tests in tests/ |
 | signoff/ | savcyc.toml, the copied locked limits, and the pending list |
-| doc/ | design review record, design failures |
+| doc/ | design review record, design failures, crossings, simulation settings, CPU ledger |
 
 ## Interfaces
 
