@@ -3,7 +3,7 @@ SHELL := /bin/bash
 BUILD := build
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl logic-cells test signoff convert convert-sweep power layout clean
+.PHONY: all rtl logic-cells test signoff convert convert-sweep power layout clean model linearity plots
 
 all: rtl logic-cells layout
 
@@ -25,7 +25,7 @@ convert: rtl layout
 	signoff sim signoff/savcyc.toml convert_4k --corner tt_1p20V_27C --samples 0
 	cat $(BUILD)/signoff/savcyc.sim.convert_4k/spec/convert_4k/tt_1p20V_27C/post.log
 
-# control logic as kit standard cells, for the power bench
+# control logic as kit standard cells, for the power bench and the gate-level logic bench
 logic-cells: $(BUILD)/logic/adc_control_cells.spice
 
 $(BUILD)/logic/adc_control_cells.spice: rtl/adc_control.sv flow/synth_cells.sh
@@ -46,3 +46,36 @@ convert-sweep: rtl layout
 # power of every pin over the first conversion after the wait, logic as kit cells on transistors
 power: rtl logic-cells layout
 	signoff sim signoff/savcyc.toml power --corner tt_1p20V_27C
+
+# logic testbench around the model and reset test, in Icarus on the RTL and the gate netlist
+LOGIC_NETLIST ?= $(BUILD)/logic/adc_control_cells.v
+.PHONY: logic-bench logic-reset
+logic-bench: logic-cells
+	LOGIC_NETLIST=$(LOGIC_NETLIST) python3 -m measure.logic_bench
+
+logic-reset: logic-cells
+	LOGIC_NETLIST=$(LOGIC_NETLIST) python3 -m measure.logic_reset
+
+# real-number model with adc_control in Icarus
+model: $(BUILD)/model/savcyc_model_tb.vvp
+
+$(BUILD)/model/savcyc_model_tb.vvp: model/savcyc_model.sv model/savcyc_model_tb.sv rtl/adc_control.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s savcyc_model_tb -o $@ $^
+
+# DNL and INL from a 33,280-sample ramp through the model, fitted at one corner first, outside CI
+linearity: model layout
+	signoff sim signoff/savcyc.toml model --corner $(CORNER)
+	python3 -m measure.model_fit --linearity $(BUILD)/signoff/savcyc.sim.model/spec/model/$(CORNER)/model_params.txt \
+		--folder $(BUILD)/model/linearity_$(CORNER)
+
+# datasheet plots of the model (spectrum, DNL and INL), fitted at one corner, outside CI
+plots: model layout
+	signoff sim signoff/savcyc.toml model --corner $(CORNER)
+	python3 -m measure.plot_model $(BUILD)/signoff/savcyc.sim.model/spec/model/$(CORNER)/model_params.txt \
+		--title "model fitted at $(CORNER)"
+
+# adc_control placed and routed by the stock OpenROAD flow, outside CI (about 2 minutes on 2 threads)
+.PHONY: flow
+flow:
+	flow/run_flow.sh $(BUILD)/flow finish

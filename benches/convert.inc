@@ -3,7 +3,7 @@
 * timing: rising CLK edges at td + k tclk; the wait starts at edge 2 and conversion n's phase 1 at edge 42 + 64 (n-1)
 .param td={tclk/2}
 .param lsb={0.6/256}
-.param tstop={td+558*tclk}
+.param tstop={td+(46+64*conversions)*tclk}
 .csparam ts2d={td+49.75*tclk}
 
 * supplies
@@ -70,11 +70,9 @@ CCODE1 code1 0 20f
 CCODE0 code0 0 20f
 CVALID valid 0 20f
 
-* pacing breakpoints 20 ns ahead of every CLK edge
-* An edge reached by one long step could fail Newton, and then no shorter step recovered (timestep too
-* small). These breakpoints make every CLK edge arrive by short steps.
-VPACE pace 0 pulse(0 1 {td-20n} 20n {tclk/2-20n} 0 {tclk/2})
-RPACE pace 0 1k
+* pacing
+.param twake={td+tclk}
+.include pacing.inc
 
 .tran {tclk/8} {tstop}
 

@@ -96,11 +96,9 @@ CCODE1 code1 0 20f
 CCODE0 code0 0 20f
 CVALID valid 0 20f
 
-* pacing breakpoints 20 ns ahead of every CLK edge
-* An edge reached by one long step could fail Newton, and then no shorter step recovered (timestep too
-* small). These breakpoints make every CLK edge arrive by short steps.
-VPACE pace 0 pulse(0 1 {td-20n} 20n {tclk/2-20n} 0 {tclk/2})
-RPACE pace 0 1k
+* pacing
+.param twake={td+tclk}
+.include pacing.inc
 
 .tran {tclk/8} {tstop}
 

@@ -356,7 +356,36 @@ switch is open, now give the plates a level in sleep. With them the operating po
 stepping, without the transient fallback, at ss_1p08V_0C and at ss_a1p32V_d1p08V_0C (op-only runs of the
 generated decks). convert_4k at ss_a1p32V_d1p08V_0C then found its operating point and gave a right first
 code (0 at 0 LSB), but the transient stopped at 511.8 us with timestep too small, so that crossing still
-has no figure. convert_4k at tt_a1p32V_d1p08V_27C was not rerun.
+has no figure. convert_4k at tt_a1p32V_d1p08V_27C was not rerun then.
+
+Both stopped cases ran again after the logic's time precision went from 100 ns to 1 ns and the wake pacing
+source came in (doc/failures.rst), with the same drawn core, by `signoff sim sweeps/crossings.toml
+convert_4k --samples 0` at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figure
+     - Result
+     - Limit
+     - Status
+   * - convert_4k
+     - ss_a1p32V_d1p08V_0C
+     - max_error_lsb
+     - 1
+     - at most 1
+     - met
+   * - convert_4k
+     - tt_a1p32V_d1p08V_27C
+     - max_error_lsb
+     - 1
+     - at most 1
+     - met
+
+With these, every crossing case of the specification has a figure. The residue misses at the passive
+crossings were from the first drawn core and are met on the mirrored one (above).
 
 Not run
 -------

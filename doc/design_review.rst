@@ -24,7 +24,7 @@ what has not; a run named there is a `signoff` run of the bench at the corner gi
        wait. A code belongs to the channel latched one conversion earlier.
      - The wake bench changes CH from 0 to 3 during sleep, between taps at 0.30 V and 0.90 V, and the
        convert benches read the channel one clock before each sample. Run: wake and convert_4k at tt.
-       The logic bench cases for CH changed during PD and after reset are not built yet (pending).
+       CH changed during PD and during reset are cases of the logic bench (tb/adc_control_tb.sv, 37 cases, run by ``signoff sim`` on the RTL and on the kit-cell gate netlist against the real-number model, 0 failures).
    * - DR2
      - high
      - Top plates sampled at VCM, so each transfer added about three times the OTA offset to the input,
@@ -41,7 +41,7 @@ what has not; a run named there is a `signoff` run of the bench at the corner gi
      - PD asynchronously sets the sleep register, whose outputs park every switch and disable the bias
        and ladder at once. Reset and any PD pulse leave the logic asleep until two CLK flops release it.
      - The sleep bench stops CLK 1 us after PD at ff, 1.32 V, 85 C. The RST_N-during-sleep and
-       1 us PD pulse cases belong to the logic bench, which is not built yet (pending).
+       1 us PD pulse cases are in the logic bench (tb/adc_control_tb.sv, 37 cases, run by ``signoff sim`` on the RTL and on the kit-cell gate netlist against the real-number model, 0 failures).
    * - DR4
      - high
      - The residue bench drove every d over plus and minus Vref, so d = 0 at Vin = 0.3 V asked for an
@@ -65,16 +65,16 @@ what has not; a run named there is a `signoff` run of the bench at the corner gi
      - d8 is a sign decision, taken by pair B's lo comparator with its thresholds at VCM, and
        code = (S + 255) / 2.
      - tests/test_transfer.py checks the correction over 20,000 levels and at 0.301875 V, and the
-       convert benches hold levels at k + 0.15 and k + 0.85 LSB. The 20,000-level model run is not
-       built yet (pending).
+       convert benches hold levels at k + 0.15 and k + 0.85 LSB. The model with ideal parameters reads
+       20,000 levels as a test (tests/), and the logic bench sweeps 360 levels through the correction.
    * - DR7
      - medium
      - RATE went straight to the bias, so lowering it mid-conversion left up to 10 LSB at an MDAC output
        and VALID was still raised.
      - RATE is registered at a conversion boundary, a change reruns the wait and raises no VALID for the
        conversion that spans it.
-     - The RTL does this; the logic bench sequence and the whole-macro run with RATE and CLK changed
-       mid-phase are not built yet (pending).
+     - RATE and the CLK period changed mid-phase in both orders and both directions are cases of
+       the logic bench (tb/adc_control_tb.sv, 37 cases, run by ``signoff sim`` on the RTL and on the kit-cell gate netlist against the real-number model, 0 failures). The whole-macro run with RATE and CLK changed mid-phase is not built.
    * - DR8
      - medium
      - With Cu = 150 fF the extracted residue row had 0.48 fF of slack on C1/C2, and noise left only
@@ -145,15 +145,17 @@ only the requirements, the plan and this list of changes worked cases through th
        that any PD pulse leaves the logic asleep.
      - The logic bench must show it at 1 ps precision, on the RTL and the gate netlist, with 50 ns and
        2 ns pulses within 1 ns of a CLK edge.
-     - Not run. The logic bench is not built yet (pending).
+     - PD pulses of 1 us, 50 ns and 2 ns within 1 ns of rising and falling CLK edges, and RST_N pulsed
+       in sleep, each followed by the full wait, are cases of the logic bench (tb/adc_control_tb.sv, 37 cases, run by ``signoff sim`` on the RTL and on the kit-cell gate netlist against the real-number model, 0 failures), which runs at 1 ps.
    * - C3
      - low
      - RATE is registered on every clock while asleep with no synchroniser, so a RATE edge in the setup
        window of the wake edge can leave the bias legs and the boundary compare disagreeing. If the old
        value is kept, the first conversion counts as spanning a RATE change and the first code comes after
        about 824 us.
-     - None yet. A two-flop synchroniser on RATE and CH, with a reset value.
-     - Not run. Logic bench case with RATE toggled within 1 ns of the wake edge (pending).
+     - A two-flop synchroniser on RATE and CH, reset by RST_N alone (S1).
+     - Five RATE toggles within 1 ns of the PD release are cases of the logic bench (tb/adc_control_tb.sv, 37 cases, run by ``signoff sim`` on the RTL and on the kit-cell gate netlist against the real-number model, 0 failures). Its runs have no delays,
+       so they show the defined outcomes, not metastability itself.
 
 Review of the first cut
 -----------------------
@@ -228,9 +230,12 @@ plan's second and third steps (S1 to S4). Runs named below are `signoff` runs; "
      - high
      - A RATE or CH change during sleep could be lost if the new synchroniser were reset by the sleep
        register or read before it had the pin's value.
-     - The synchroniser, reset by RST_N alone, belongs to the logic bench's step.
-     - wake at every corner with RATE and CH changed in sleep, in the CI run. The synchroniser and its
-       logic bench cases are not built yet (pending).
+     - A two-flop synchroniser on RATE and CH, reset by RST_N alone. The first wait clock loads the rate
+       and channel registers from it, and the bias starts at the loaded rate.
+     - wake at every corner with RATE and CH changed in sleep, and the logic bench (tb/adc_control_tb.sv, 37 cases, run by ``signoff sim`` on the RTL and on the kit-cell gate netlist against the real-number model, 0 failures): RATE and CH changed in PD with
+       CLK stopped, PD inside a conversion with a RATE change pending, reset with RATE at either level.
+       A RATE change after the edge that takes the release counts as an awake change and reruns the wait
+       (first VALID after 211 clocks), which the datasheet's rule of two steady edges excludes.
    * - S2
      - medium
      - The unity-feedback switches sat outside the drawn core, so coupling from an OTA output to a summing

@@ -85,7 +85,8 @@ Shim error on a rejected timepoint
 
 With the logic's time precision at 1 ps, ngspice stepped back by about a nanosecond after a rejected
 timepoint and the Icarus shim printed an error for each such step, which voids the run. The logic has no
-delays, so its time precision is now 100 ns, and a step back of less than that is not reported.
+delays, so its time precision went to 100 ns, where a step back of less than that is not reported. That
+tick made the logic answer late, and it is now 1 ns (see below).
 
 OTA open loop in the non-overlap clock
 --------------------------------------
@@ -257,5 +258,72 @@ Codes at 400 S/s off by 2 LSB at the fast corner
 In the CI run with the S2D top-plate hold devices, the level shifters' wire loads and the mirrored core,
 convert_400 at ff, 85 C read 0 LSB as 1, 3.85 LSB as 5 and 252.15 LSB as 251, a 2 LSB error at the bottom
 of the span. The previous CI run read every level within 1 LSB at this corner, and convert_4k at ff in
-the same run is within 1 LSB, so the error grows with the tenfold longer phases, which points at a leak
-at 85 C. The cause is not traced yet, and the codes_400 row stands in signoff/pending.
+the same run is within 1 LSB, so the error grows with the tenfold longer phases.
+
+Runs of the first 51 clocks of that deck, with the S2D and OTA1 nodes saved, traced most of it to the first
+transfer. OTA1's output settles at -297.80 mV for AIN0 = 0.3 V, 2.2 mV (0.94 LSB) short of -300 mV, against
+-299.01 mV in the same deck at 4 kS/s and ff and -299.33 mV at 400 S/s and tt. The codes are further off
+than this share, so the later amplifications add to it, and that part was not traced. Two causes of the
+transfer's share were found.
+
+- OTA1's gain at the 400 S/s bias at ff, 85 C. The summing nodes sit 0.29 mV apart while the output holds
+  -298 mV, an open-loop gain of about 60 dB, against 74 dB at 4 kS/s at ff and 77 dB at 400 S/s at tt.
+  With the S2D's feedback factor of about one half that alone costs about 0.6 mV.
+- Leakage while the S2D floats. In clock 0 of the transfer phase (39 us at 400 S/s) the tap switches are
+  open and the transfer switches not yet closed, so C3n's bottom plate (c3n) and both top plates float.
+  The tap PMOS, with their wells at AVDD, leak about 36 pA into c3n (46 pA from every device on the node,
+  from an operating point of the S2D alone at ff, 85 C), which lifts c3n by 30 to 40 mV and the n-side top
+  plate with it. The p-side plate is held by C3p, whose bottom plate is VCM, so the two plates part by
+  about 28 mV and the off switches from the plates to VCM then leak unequally.
+
+Tried in that deck, without committing: every S2D switch on a floating node at 0.15 um (tap, transfer and
+tracking switches) gave -298.09 mV, and a dummy tap mux on C3p's bottom plate, so that both sides float
+and leak alike, gave -297.95 mV. Both move the transfer by less than 0.15 LSB, so the open-loop gain at
+the low bias is the larger part, and a cure needs OTA1's gain at 400 S/s raised in the drawn core. That
+is not done, and the codes_400 row stands in signoff/pending.
+
+Co-simulated logic answering up to 100 ns late
+----------------------------------------------
+
+The strobe-edge stops that remained after the level shifters' loads (mismatch samples 4 and 7 of
+convert_4k at 0.289 and 0.918 ms, convert_400 at ss at 3.52 ms) came 25 to 55 ns after a falling CLK edge,
+with every analog node still. Saved waveforms showed that the strobe had not yet switched, and the last
+steps were the 0.33 ns cuts that d_cosim makes when the logic's output lies in the past. Icarus runs only
+once ngspice has passed the next tick of the logic's time precision after an input, which was 100 ns, and
+then reports its outputs at the input's time, behind the step that ngspice has just taken. The cuts that
+follow could not place their breakpoint and drove the step to 1e-19 s. A larger d_cosim delay (150 ns)
+only moved the stops to 24 ns after the delayed output, and a 10 ns tick stopped at 6.2 us.
+
+With a 1 ns tick the three stopped decks ran through (samples 4 and 7 with 1 LSB, 44,700 and 44,900
+timepoints against about 50,000 before; convert_400 at ss with 1 LSB, 46,400), and the shim reported no
+step back of more than a tick. The logic's precision is now 1 ns.
+
+Newton failure while the bias starts at 400 S/s
+-----------------------------------------------
+
+convert_400 at tt stopped 4.4 us after the wake edge (63 us), in every variant of the tick and the d_cosim
+delay. There OTA2's outputs fall by about 0.3 V in their common mode while bias_gen starts, and ngspice
+had taken steps of 0.25 to 0.5 us through that slope before the step that failed. A maximum step of 0.25
+us, or reltol 1e-4, carried the deck past it. The whole-macro decks now hold a second pacing source with
+corners every 0.1 us or closer for the first 100 us after the wake edge, which costs a few hundred
+timepoints at either rate.
+
+Characterisation decks without an operating point
+-------------------------------------------------
+
+The model bench's first gain deck held a spare core with every CMFB switch open, and its operating point
+failed, since vcmfb then has no DC path. The gain decks now keep the CMFB capacitors charging. With every
+analysis of the characterisation in one deck, the AC operating point at ss, 0 C was not found after the
+DC sweeps, so each rate and each group of figures is now a run of its own, and every operating point of
+the final runs at the three corners converged without ngspice's transient fallback.
+
+Power transient too slow on the flow's netlist
+----------------------------------------------
+
+The OpenROAD flow's netlist after its clock tree holds 603 kit cells (4692 transistors): 504 from the
+flow's area-mode synthesis, 53 port buffers, 21 clock buffers, 12 dummy clock loads and 7 hold buffers.
+The separate Yosys synthesis that the power bench used gives 374 cells (4096 transistors). With the flow's
+netlist the power transient at tt ran past its 60-minute limit in `signoff sim` and gave no value, since
+every Newton iteration loads every kit-cell transistor. The power bench and the gate-level logic bench
+therefore still take the Yosys netlist with a buf_8 at the clock root, the flow is run and judged on its
+own (logic_flow), and the difference stands in signoff/pending.

@@ -5,10 +5,11 @@ Every configuration runs ngspice with ``method=gear reltol=3e-4 xtrtol=7`` (the 
 signoff/savcyc.toml, signoff/mdac_core.toml and sweeps/sweeps.toml). Gear with the tighter reltol is what
 first carried convert_4k through all three corners. xtrtol puts the truncation tolerance back to 7, since
 ngspice cuts it to 1 whenever an XSPICE device is in the deck, which doubled the timepoints of the
-whole-macro runs. The whole-macro benches (convert_4k, convert_400, wake, power and the sixteen-level
-sweep) also hold a pulse source on a 1 kohm resistor whose corners fall 20 ns ahead of every CLK edge,
-and the power bench one whose corners fall 0.4 to 1.3 ns into every edge. These sources drive nothing
-else and only place breakpoints.
+whole-macro runs. The co-simulated logic runs with a time precision of 1 ns. The convert, wake and
+model_agreement decks include benches/pacing.inc, whose pulse sources on 1 kohm resistors place
+breakpoints 20 ns ahead of every CLK edge and every 0.1 us or closer for 100 us after the wake edge, and
+the power bench holds one whose corners fall 0.4 to 1.3 ns into every CLK edge. These sources drive
+nothing else.
 
 Why the pacing source
 ---------------------
@@ -72,6 +73,25 @@ They are single runs of the deck (by hand, or by ``signoff sim``), not a full co
    * - convert_4k at ss and samples 3 and 6, the same decks
      - 1 fF and 0.5 fF wire loads on the level shifters' internal nodes
      - all three ran past the points where they had stopped
+
+   * - convert_4k samples 4 and 7, convert_400 at ss, the CI decks of the mirrored core
+     - itl4 50
+     - stop at the same time with the same timepoints as without it
+   * - convert_400 at tt, cut to 200 us
+     - maximum step 0.25 us; reltol 1e-4; itl4 100 with gmin 1e-15
+     - the first two pass the stop at 63 us, the third stops there
+   * - convert_4k samples 4 and 7
+     - d_cosim delay 150 ns; logic precision 10 ns
+     - stop at 230 us and 570 us; stop at 6.2 us and 918 us
+   * - convert_4k samples 4 and 7, convert_400 at ss
+     - logic precision 1 ns (as committed)
+     - all run through with 1 LSB (44,700, 44,900 and 46,400 timepoints)
+   * - convert_400 at tt
+     - logic precision 1 ns and the wake pacing source (as committed)
+     - runs through with 1 LSB (54,700 timepoints)
+   * - power
+     - reltol 1e-3 in the deck
+     - stops with timestep too small at 6.0 us, so the power bench keeps the common options
 
 The pacing source is kept, since on the first drawn core it carried four stopped runs through and it
 costs about a quarter more timepoints. On its own it did not remove the stops of the mirrored core, which

@@ -4,7 +4,7 @@
 // clock 7, and the decision drives the next phase's DAC. Seven 1.5-bit decisions and a last sign decision
 // give code = (S + 255) / 2. PD or RST_N puts the macro to sleep at once; it wakes through two flops on CLK,
 // waits five phases with both OTAs idle, and then converts without a break.
-`timescale 1us / 100ns
+`timescale 1us / 1ns
 
 module adc_control (
     input  logic       clk,
@@ -74,6 +74,23 @@ module adc_control (
   assign awake = wake_sync[1] & ~hold;
   assign sleep = ~awake;
 
+  // RATE and CH synchronisers. They are reset by RST_N only, never by the sleep register, so they keep
+  // tracking the pins through sleep, and the first wait clock reads the pins as they were at the edge that
+  // took the release.
+  logic [1:0] rate_sync;
+  logic [1:0] ch_sync [2];
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      rate_sync  <= 2'b00;
+      ch_sync[0] <= 2'd0;
+      ch_sync[1] <= 2'd0;
+    end else begin
+      rate_sync  <= {rate_sync[0], rate_in};
+      ch_sync[0] <= ch;
+      ch_sync[1] <= ch_sync[0];
+    end
+
   // Slot counter. In the wait, phase counts the wait phases 1..5; wait phase 5 samples like phase 8.
   logic       waiting;
   logic [2:0] phase;          // 0..7 stands for phase 1..8
@@ -85,7 +102,7 @@ module adc_control (
   logic       rate_change;
 
   assign boundary    = clock == 3'd7 && (waiting ? phase == 3'(WAIT_PHASES - 1) : phase == 3'd7);
-  assign rate_change = !waiting && boundary && rate_in != rate;
+  assign rate_change = !waiting && boundary && rate_sync[1] != rate;
 
   always_comb begin
     next_clock   = clock + 3'd1;
@@ -114,20 +131,23 @@ module adc_control (
       clock   <= next_clock;
     end
 
-  // RATE follows the pin while asleep, so the bias wakes at the new rate, and afterwards only at a boundary.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                       rate <= 1'b0;
-    else if (!awake || rate_change)   rate <= rate_in;
-
-  // channel, latched as each tracking interval starts
+  // Rate and channel registers. The rate follows its synchroniser while asleep and is loaded once more on
+  // the first wait clock, which takes up a RATE change made while CLK was stopped. Awake, it moves only at
+  // a conversion boundary, and CH is loaded as each tracking interval starts.
   logic [1:0] channel;
   logic       track_start;
+  logic       wake_load;
 
   assign track_start = next_clock == 3'd0 && (next_waiting ? next_phase == 3'd0 : next_phase == 3'd1);
+  assign wake_load   = waiting && phase == 3'd7;    // counter still in its sleep state
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                                  rate <= 1'b0;
+    else if (!awake || wake_load || rate_change) rate <= rate_sync[1];
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)           channel <= 2'd0;
-    else if (track_start) channel <= ch;
+    else if (track_start) channel <= ch_sync[1];
 
   // decisions, read at clock 0 of the phase after their strobe
   logic signed [1:0] decision [1:7];
@@ -259,7 +279,7 @@ module adc_control (
   logic [1:0]        chan_for_next;
 
   assign d_for_next    = next_phase != 3'd0 ? decision[next_phase] : 2'sd0;
-  assign chan_for_next = track_start ? ch : channel;
+  assign chan_for_next = track_start ? ch_sync[1] : channel;
   assign slot_d        = decode(next_waiting, next_phase, next_clock, chan_for_next, d_for_next);
 
   always_ff @(posedge clk or negedge awake)

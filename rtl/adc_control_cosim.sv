@@ -1,9 +1,11 @@
 // d_cosim shell: ngspice hands the logic one input vector and takes the outputs, first element MSB.
 // The outputs are split at 32 bits because ngspice's Icarus shim keeps a port in one 32-bit word, and a
-// wider port can hang it when a bit above 31 changes. The coarse time precision is the shim's tick:
-// ngspice may step back by a fraction of a nanosecond after a rejected timepoint, and the shim reports
-// an error when that is more than one tick, although the logic has no delays for it to disturb.
-`timescale 1us / 100ns
+// wider port can hang it when a bit above 31 changes. The time precision is the shim's tick. The logic
+// runs only once ngspice has passed the next tick after an input, so a tick of 100 ns put its outputs up
+// to 100 ns in the past, and the time-step cuts that followed stopped the transient. With 1 ns ticks it
+// answers within a nanosecond, and in the runs since no step back after a rejected timepoint has
+// exceeded a tick.
+`timescale 1us / 1ns
 
 module adc_control_cosim (
     input  logic [9:0]  din,

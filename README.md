@@ -45,7 +45,12 @@ caught.
 | booster_phase_margin | at least 60 deg | 72.3 (tt), 73.0 (ss), 73.0 (ff), worst of both sides, both OTAs and both rates | CI local_loops, extracted core | met |
 | follower_phase_margin | at least 60 deg | 65.8 (tt), 63.5 (ss), 67.1 (ff) | CI local_loops, extracted core | met |
 | comparator_offset_sigma (stretch) | at most 15 mV | 6.66 over 30 samples | CI comparator_offset | met |
-| sndr_model, model_agreement, logic and flow rows | | not built | | pending |
+| sndr_model, SNDR of the model, -0.15 dBFS coherent sine | at least 46 dB | 47.73 (tt), 47.58 (ss), 47.39 (ff); SFDR 68.6 to 69.2 dB | `signoff sim model` at each corner, model fitted to the extracted core | met |
+| sndr_model_stretch | at least 48 dB | 47.39 to 47.73 | the same runs | missed (stretch) |
+| logic_bench, failures around the model | at most 0 | 0 of 37 cases on the RTL and on the kit-cell gate netlist | `signoff sim logic_bench` | met |
+| logic_reset, unknown outputs after reset | at most 0 | 0 (RTL and gates) | `signoff sim logic_reset` | met |
+| model_agreement, model against transistor codes, one level on each channel | at most 1 LSB | 1 (tt), 1 (ss), 0 (ff) | `signoff sim model_agreement` at each corner, extracted core | met |
+| flow_route_violations, and setup and hold slack at the slow and fast corners with a 5% derate | 0; at least 0 ns | 0 violations; setup 950.6 (slow) and 952.0 ns (fast); hold 0.350 (slow) and 0.117 ns (fast) | `signoff sim logic_flow` | met |
 
 The crossing corners (slow silicon at the high supply, fast at the low one, passives against transistors,
 and split supplies) were run once outside CI and are recorded in [doc/crossings.rst](doc/crossings.rst).
@@ -79,8 +84,11 @@ span ends and at mid-scale) at one corner, which is too long for CI.
 | benches/ | plain ngspice decks, one a figure |
 | layout/ | mdac_core.py, which draws the MDAC core with the kit's PCells (`make layout`), and the script of its picture |
 | measure/ | Python that turns bench output into figures, with its tests in tests/ |
+| model/ | the real-number model of the S2D, MDACs and comparators, its testbench and characterisation decks |
+| tb/ | the logic's self-checking testbench around the model and its reset test |
+| flow/ | the OpenROAD flow of adc_control and the Yosys synthesis to kit cells for the power bench |
 | signoff/ | savcyc.toml, the copied locked limits, and the pending list |
-| doc/ | design review record, design failures, crossings, simulation settings, CPU ledger |
+| doc/ | datasheet, design review record, design failures, crossings, simulation settings, CPU ledger |
 
 ## Interfaces
 
