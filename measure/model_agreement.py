@@ -18,7 +18,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CONVERSIONS = 4
 TITLE = "model_agreement: one DC level on each channel at 4 kS/s, on transistors"
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
+ROOTED = re.compile(r'"\$ROOT/([^"]+)"')
 FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|iteration limit", re.I | re.M)
+
+
+def link(folder, target):
+    """A lower-case link in the run folder to a file of the project.
+
+    ngspice lower-cases the strings of a .model line, so d_cosim could not open a path with capitals."""
+    name = target.name.lower()
+    if not target.exists():
+        raise FileNotFoundError(f"{target} is missing")
+    (folder / name).unlink(missing_ok=True)
+    (folder / name).symlink_to(target)
+    return name
 
 
 def flatten(path, folder):
@@ -29,7 +42,7 @@ def flatten(path, folder):
         target = (path.parent / match.group(1)).resolve()
         if target.name == "savcyc.spice":
             copy = folder / target.name
-            copy.write_text(target.read_text().replace("$ROOT", str(ROOT)))
+            copy.write_text(ROOTED.sub(lambda found: f'"./{link(folder, ROOT / found.group(1))}"', target.read_text()))
             target = copy
         if not target.exists():
             raise FileNotFoundError(f"{path.name} includes {match.group(1)}, which is missing")

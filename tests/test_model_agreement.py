@@ -39,3 +39,17 @@ def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_DVDD"):
         monkeypatch.delenv(name, raising=False)
     assert model_agreement.main([]) == 1
+
+
+def test_logic_reached_by_a_lower_case_link(tmp_path):
+    folder = tmp_path / "Run_With_Capitals"
+    folder.mkdir()
+    model_agreement.deck("header.spice", "cells.spice", folder)
+    text = (folder / "savcyc.spice").read_text()
+    assert 'sim_args=["./adc_control.vvp"]' in text
+    assert (folder / "adc_control.vvp").resolve() == (model_agreement.ROOT / "build" / "rtl" / "adc_control.vvp")
+
+
+def test_missing_logic_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model_agreement.link(tmp_path, tmp_path / "absent.vvp")
