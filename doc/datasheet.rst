@@ -128,10 +128,10 @@ three corners.
      - transistors, extracted core
    * - Code error at 400 S/s
      -
-     - stopped
+     - 1
      - 2
      - LSB
-     - transistors, extracted core; ff reads 2 LSB at the bottom of the span, tt and ss runs stopped
+     - transistors, extracted core; ff reads 2 LSB at the bottom of the span
    * - MDAC residue error at 4 kS/s, input referred
      - 0.174
      - 0.187
@@ -176,7 +176,7 @@ three corners.
      - transistors; 30.8 nA with AVDD = 1.32 V and DVDD = 1.08 V
    * - Power at 4 kS/s, tt
      -
-     - 3.66
+     - 3.70
      -
      - uW
      - transistors, logic as kit cells on transistors
@@ -221,8 +221,9 @@ kS/s.
 The specification asks for 46 dB at the worst corner, with 48 dB as a stretch goal that the model misses
 by 0.3 to 0.6 dB. Its noise, about 0.55 mV rms referred to the input, is the larger part of the error,
 against 0.68 mV of quantisation noise. The model agrees with the transistors: model_agreement converts the
-first four levels of the convert bench, one on each channel, and read the same codes as the transistors
-at ff (`signoff sim model_agreement`, 0 LSB apart).
+first four levels of the convert bench, one on each channel, and the model's codes were within 1 LSB
+of the transistors' at every corner (1 at tt and ss, where the model reads 129 at 128.85 LSB and the
+transistors 128, and 0 at ff; `signoff sim model_agreement` at each corner).
 
 .. image:: plots/model_spectrum.png
    :width: 80%
@@ -250,7 +251,7 @@ kit-cell netlist on transistors, from the same CI run.
    * - AVDD
      - 2.98
    * - DVDD
-     - 0.63
+     - 0.68
    * - VREFP
      - 0.10
    * - VREFN
@@ -258,7 +259,7 @@ kit-cell netlist on transistors, from the same CI run.
    * - VCM
      - 0.00
    * - Total
-     - 3.66
+     - 3.70
 
 AVDD feeds the two OTAs with their CMFB, the bias generator, the four comparators and the level
 shifters. DVDD feeds the control logic, the switch drivers and the input buffers. A split of AVDD between

@@ -327,3 +327,13 @@ netlist the power transient at tt ran past its 60-minute limit in `signoff sim` 
 every Newton iteration loads every kit-cell transistor. The power bench and the gate-level logic bench
 therefore still take the Yosys netlist with a buf_8 at the clock root, the flow is run and judged on its
 own (logic_flow), and the difference stands in signoff/pending.
+
+Logic not found from a path with capitals
+-----------------------------------------
+
+model_agreement wrote the macro's d_cosim model line with the absolute path of the logic's vvp file. In
+the CI run the clone sat in a temporary folder with capitals in its name, ngspice lower-cased the string
+of the .model line, d_cosim could not open the file, and the logic never ran: no VALID, no codes, and no
+value at any corner. The bench now links the file into its run folder under a lower-case name, as signoff
+does for the decks, and a test checks that from a folder with capitals. Run again by `signoff sim` from a
+clone under /tmp/AgreeCheck_X it gave 1 (tt), 1 (ss) and 0 LSB (ff).

@@ -97,6 +97,9 @@ The pacing source is kept, since on the first drawn core it carried four stopped
 costs about a quarter more timepoints. On its own it did not remove the stops of the mirrored core, which
 came from the level shifters at the strobe edges.
 
+In the CI run after these changes every whole-macro run ran through at all corners and samples (the
+ledger, doc/cpu_ledger.rst), and convert_4k held 1 LSB on all eight mismatch samples.
+
 Not run yet: the comparison of option sets on every whole-macro bench at all three corners, with codes,
 residue and wake time side by side. The counts of the CI run with the committed settings are in
 doc/cpu_ledger.rst.

@@ -18,20 +18,25 @@ and one SystemVerilog block sequences the switches and adds the redundant decisi
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of this tree (HOME empty, the whole of
-`signoff run` on signoff/mdac_core.toml and signoff/savcyc.toml), except where a row names a
-`signoff sim` run. mdac_core is drawn (layout/mdac_core.py) and every bench simulates it as extracted
-(capacitance only); every other block is a schematic with estimated wire loads. Rows that are not met or
-not built yet stand in [signoff/pending](signoff/pending) with their reason. Both planted faults (the
-ladder's sleep switch on the wrong polarity, and one C1 unit of the drawn core wired to the C2 net) were
-caught.
+The figures below come from one run of .ci/run on a clean clone (HOME empty, the whole of `signoff run`
+on signoff/mdac_core.toml and signoff/savcyc.toml) of the tree before its last change, except where a row
+names a `signoff sim` run. That run ended SIGNOFF OPEN for mdac_core and SIGNOFF FAIL for savcyc, the
+latter only because model_agreement gave no value: ngspice lower-cases the strings of a .model line, so
+its deck could not open the logic from a clone path with capitals. The last change links the logic under
+a lower-case name, and model_agreement was then run by `signoff sim` at the three corners from a path
+with capitals; the whole CI was not run again after it. mdac_core is drawn (layout/mdac_core.py) and every
+bench simulates it as extracted (capacitance only); every other block is a schematic with estimated wire
+loads. Rows that are not met or not built yet stand in [signoff/pending](signoff/pending) with their
+reason. All four planted faults were caught: the ladder's sleep switch on the wrong polarity, one C1 unit
+of the drawn core wired to the C2 net, the S2D's C4 at half its area (sndr_model 12.8 dB at tt in a
+`signoff sim` run of the patched tree) and the sign decision read from pair A.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | codes_4k, DC codes at 4 kS/s, eight levels | at most 1 LSB | 1 (tt), 1 (ss), 1 (ff) | CI convert_4k, extracted core | met |
 | convert_typical, the same at tt alone | at most 1 LSB | 1 | CI convert_4k, extracted core | met |
-| codes_mismatch, 8 fixed-seed samples at tt | at most 1 LSB | 1 on samples 1, 2, 3, 5, 6 and 8; samples 4 and 7 stop with timestep too small (0.29 and 0.92 ms) | CI convert_4k, extracted core | pending |
-| codes_400, DC codes at 400 S/s | at most 1 LSB | 2 (ff): 0 LSB reads 1 and 3.85 LSB reads 5; tt and ss stop with timestep too small (63 us and 3.52 ms) | CI convert_400, extracted core | pending |
+| codes_mismatch, 8 fixed-seed samples at tt | at most 1 LSB | 1 on every sample | CI convert_4k, extracted core | met |
+| codes_400, DC codes at 400 S/s | at most 1 LSB | 1 (tt), 1 (ss), 2 (ff): at ff 0 LSB reads 1 and 3.85 LSB reads 5 | CI convert_400, extracted core | pending |
 | residue_error | at most 0.25 LSB | 0.187 (tt), 0.200 (ss), 0.174 (ff) | CI residue, extracted core | met |
 | ota_phase_margin | at least 60 deg | 91.1 (tt), 92.6 (ss), 90.0 (ff), worst of three states and both rates | CI ota_loop, extracted core, bias from bias_gen | met |
 | cmfb_phase_margin | at least 60 deg | 107.3 (tt), 109.0 (ss), 105.3 (ff) | CI ota_loop, extracted core | met |
@@ -41,16 +46,18 @@ caught.
 | wake_up | at most 500 us | 417.0 at every corner, with CH and RATE changed in sleep | CI wake, extracted core | met |
 | sleep_current, ff, 1.32 V, 85 C | at most 200 nA | 30.8 | CI sleep | met |
 | sleep_split_supply, ff, AVDD 1.32 V, DVDD 1.08 V | at most 200 nA | 30.8 | CI sleep | met |
-| power, tt | at most 10 uW | 3.66 (AVDD 2.98, DVDD 0.63, references 0.04) | CI power, logic as kit cells | met |
+| power, tt | at most 10 uW | 3.70 (AVDD 2.98, DVDD 0.68, references 0.04) | CI power, logic as kit cells | met |
 | booster_phase_margin | at least 60 deg | 72.3 (tt), 73.0 (ss), 73.0 (ff), worst of both sides, both OTAs and both rates | CI local_loops, extracted core | met |
 | follower_phase_margin | at least 60 deg | 65.8 (tt), 63.5 (ss), 67.1 (ff) | CI local_loops, extracted core | met |
 | comparator_offset_sigma (stretch) | at most 15 mV | 6.66 over 30 samples | CI comparator_offset | met |
-| sndr_model, SNDR of the model, -0.15 dBFS coherent sine | at least 46 dB | 47.73 (tt), 47.58 (ss), 47.39 (ff); SFDR 68.6 to 69.2 dB | `signoff sim model` at each corner, model fitted to the extracted core | met |
-| sndr_model_stretch | at least 48 dB | 47.39 to 47.73 | the same runs | missed (stretch) |
-| logic_bench, failures around the model | at most 0 | 0 of 37 cases on the RTL and on the kit-cell gate netlist | `signoff sim logic_bench` | met |
-| logic_reset, unknown outputs after reset | at most 0 | 0 (RTL and gates) | `signoff sim logic_reset` | met |
-| model_agreement, model against transistor codes, one level on each channel | at most 1 LSB | 1 (tt), 1 (ss), 0 (ff) | `signoff sim model_agreement` at each corner, extracted core | met |
-| flow_route_violations, and setup and hold slack at the slow and fast corners with a 5% derate | 0; at least 0 ns | 0 violations; setup 950.6 (slow) and 952.0 ns (fast); hold 0.350 (slow) and 0.117 ns (fast) | `signoff sim logic_flow` | met |
+| sndr_model, SNDR of the model, -0.15 dBFS coherent sine | at least 46 dB | 47.73 (tt), 47.58 (ss), 47.39 (ff); SFDR 68.6 to 69.2 dB | CI model, fitted to the extracted core | met |
+| sndr_model_stretch | at least 48 dB | 47.39 to 47.73 | CI model | missed (stretch) |
+| model_agreement, model against transistor codes, one level on each channel | at most 1 LSB | 1 (tt), 1 (ss), 0 (ff) | `signoff sim model_agreement` at each corner after the last change, extracted core | met there; no value in CI |
+| logic_bench, failures around the model | at most 0 | 0 over 37 cases on the RTL and on the kit-cell gate netlist | CI logic_bench | met |
+| logic_reset, unknown outputs after reset | at most 0 | 0 (RTL and gates) | CI logic_reset | met |
+| flow_route_violations, and setup and hold slack at the slow and fast corners with a 5% derate | 0; at least 0 ns | 0 violations; setup 950.6 (slow) and 952.0 ns (fast); hold 0.350 (slow) and 0.117 ns (fast) | CI logic_flow | met |
+
+No `signoff run --release` was tried, since rows are still open.
 
 The crossing corners (slow silicon at the high supply, fast at the low one, passives against transistors,
 and split supplies) were run once outside CI and are recorded in [doc/crossings.rst](doc/crossings.rst).
