@@ -8,7 +8,6 @@ same corner and converts the same levels.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -19,7 +18,6 @@ CONVERSIONS = 4
 TITLE = "model_agreement: one DC level on each channel at 4 kS/s, on transistors"
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 ROOTED = re.compile(r'"\$ROOT/([^"]+)"')
-FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|iteration limit", re.I | re.M)
 
 
 def link(folder, target):
@@ -61,13 +59,7 @@ def deck(header, cells, folder):
 
 def transistor_codes(header, cells, folder, supply):
     """(channel, level, code) of the four conversions on transistors."""
-    (folder / "run.sp").write_text(deck(header, cells, folder))
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    problems = FAILED.findall((folder / "run.log").read_text(errors="replace"))
-    if status != 0 or problems:
-        raise RuntimeError(f"ngspice exited with {status}: {'; '.join(problems[:3]) or 'no message'}")
+    model_fit.simulate(folder, "run", deck(header, cells, folder))
     found = codes.conversions(waves.read_table(folder / "codes.txt"), supply)
     if len(found) != CONVERSIONS:
         raise RuntimeError(f"{len(found)} codes on transistors, expected {CONVERSIONS}")
