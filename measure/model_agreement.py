@@ -33,11 +33,13 @@ def link(folder, target):
 
 
 def flatten(path, folder):
-    """The text of a bench file with its includes made absolute; the macro's $ROOT is resolved."""
+    """The text of a bench file with its bench includes inlined and the others made absolute; the macro's $ROOT is resolved."""
     text = path.read_text()
 
     def resolve(match):
         target = (path.parent / match.group(1)).resolve()
+        if target.suffix == ".inc" and target.exists():
+            return flatten(target, folder)
         if target.name == "savcyc.spice":
             copy = folder / target.name
             copy.write_text(ROOTED.sub(lambda found: f'"./{link(folder, ROOT / found.group(1))}"', target.read_text()))

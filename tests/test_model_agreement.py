@@ -53,3 +53,10 @@ def test_logic_reached_by_a_lower_case_link(tmp_path):
 def test_missing_logic_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         model_agreement.link(tmp_path, tmp_path / "absent.vvp")
+
+
+def test_nested_bench_includes_are_inlined(tmp_path):
+    text = model_agreement.deck("header.spice", "cells.spice", tmp_path)
+    assert ".include macro.inc" not in text
+    assert text.count("Xadc avdd 0 dvdd 0") == 1
+    assert "VAIN0 ain0_src" in text
