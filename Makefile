@@ -69,6 +69,14 @@ linearity: model layout
 	python3 -m measure.model_fit --linearity $(BUILD)/signoff/savcyc.sim.model/spec/model/$(CORNER)/model_params.txt \
 		--folder $(BUILD)/model/linearity_$(CORNER)
 
+# least OTA gain at 0.3 V of output that keeps the span ends within 0.5 LSB in the model fitted at one corner,
+# at both rates, outside CI
+.PHONY: gain-limit
+gain-limit: model layout
+	signoff sim signoff/savcyc.toml model --corner $(CORNER)
+	python3 -m measure.model_fit --gain-limit $(BUILD)/signoff/savcyc.sim.model/spec/model/$(CORNER)/model_params.txt \
+		--folder $(BUILD)/model/gain_limit_$(CORNER)
+
 # datasheet plots of the model (spectrum, DNL and INL), fitted at one corner, outside CI
 plots: model layout
 	signoff sim signoff/savcyc.toml model --corner $(CORNER)

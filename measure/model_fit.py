@@ -19,6 +19,8 @@ SOURCES = [MODEL / "savcyc_model.sv", MODEL / "savcyc_model_tb.sv", ROOT / "rtl"
 LSB = 0.6 / 256
 SPAN_LOW = 0.3
 FULL_SCALE = 0.3
+# differential OTA output at the span ends, where the gain row is taken
+SPAN_END = 0.3
 FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|iteration limit",
                     re.I | re.M)
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
@@ -339,7 +341,7 @@ def characterise(folder, header, netlist):
         parameters[f"SLEW_INPUT_{upper}"] = slew_input
         report[f"a0_{rate}_db"] = gain_db(coefficients, 0.0)
         report[f"gain_at_0p15_{rate}_db"] = gain_db(coefficients, 0.15)
-        report[f"gain_at_0p3_{rate}_db"] = gain_db(coefficients, 0.3)
+        report[f"gain_span_end_{rate}_db"] = gain_db(coefficients, SPAN_END)
         report[f"swing_{rate}_v"] = swing
         report[f"gm_{rate}_us"] = gm * 1e6
         report[f"slew_current_{rate}_na"] = largest * 1e9
@@ -348,6 +350,7 @@ def characterise(folder, header, netlist):
             parameters[f"TAU_{state.upper()}_{upper}"] = tau
             report[f"tau_{state}_{rate}_us"] = tau * 1e6
     parameters["SWING_MAX"] = min(report["swing_4k_v"], report["swing_400_v"])
+    report["gain_span_end_db"] = min(report["gain_span_end_4k_db"], report["gain_span_end_400_db"])
 
     # Offset storage takes the OTA offset out, and the netlist is symmetric at the nominal sample, so
     # charge injection is common mode and moves no transfer here: the offsets stay 0.
@@ -380,10 +383,165 @@ def ramp_linearity(parameters, folder, hits=128):
             "samples": count}
 
 
+# static transfer and the gain it needs
+
+# terms of the model that can move the transfer, each group reset to its ideal value in turn
+IDEAL_TERMS = {
+    "injection": {"OFFSET_S2D": 0.0, "OFFSET_M1": 0.0, "OFFSET_M2": 0.0},
+    "ratios": {"C1_C2_M1": 1.0, "C1_C2_M2": 1.0, "C3_C4": 1.0},
+    "gain": {f"G{order}_{rate}": 0.0 for order in (1, 3, 5) for rate in ("4K", "400")},
+    "trips": {"TRIP_A_HI": 0.075, "TRIP_A_LO": -0.075, "TRIP_B_HI": 0.075, "TRIP_B_LO": -0.075, "TRIP_SIGN": 0.0},
+    "settling": {**{f"TAU_{state}_{rate}": 0.0 for state in ("AMP", "XFER", "UFB") for rate in ("4K", "400")},
+                 "SLEW_INPUT_4K": 1.0e3, "SLEW_INPUT_400": 1.0e3},
+}
+QUIET = {"NOISE_UFB": 0.0, "NOISE_AMP": 0.0, "NOISE_XFER": 0.0}
+RATE_PINS = {"4k": 1, "400": 0}
+
+
+def read_parameters(path):
+    """The "NAME value" lines of a parameter file, as the bench writes it."""
+    return read_parameters_text(Path(path).read_text(), path)
+
+
+def read_parameters_text(text, path="parameters"):
+    parameters = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            value = float(fields[1]) if len(fields) == 2 else math.nan
+        except ValueError:
+            value = math.nan
+        if not re.fullmatch(r"[A-Z][A-Z0-9_]*", fields[0]) or not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: not a parameter line: {line.strip()[:60]}")
+        parameters[fields[0]] = value
+    if not parameters:
+        raise BenchError(f"{path}: no parameters")
+    return parameters
+
+
+def ideal_code(level):
+    return int(np.clip(np.floor((level - SPAN_LOW) / LSB), 0, 255))
+
+
+def transitions(parameters, rate, folder, binary, points=41, rounds=3, reach=3.0):
+    """First (0 to 1) and last (254 to 255) code transitions of the model, in LSB above the span's bottom.
+
+    Each transition is searched within reach LSB of its ideal place on a grid of points levels, and the grid
+    is narrowed to the step that holds it for every further round."""
+    folder = Path(folder)
+    file = folder / "transfer_params.txt"
+    write_parameters(file, parameters)
+    windows = [[1.0 - reach, 1.0 + reach], [255.0 - reach, 255.0 + reach]]
+    targets = (1, 255)
+    for _ in range(rounds):
+        grids = [np.linspace(low, high, points) for low, high in windows]
+        codes = convert_levels(SPAN_LOW + LSB * np.concatenate(grids), parameters=file, rate=RATE_PINS[rate],
+                               folder=folder, binary=binary)
+        for index, (grid, target) in enumerate(zip(grids, targets)):
+            above = codes[index * points:(index + 1) * points] >= target
+            if above[0] or not above[-1]:
+                raise BenchError(f"no transition to code {target} within {reach} LSB of its place at {rate}")
+            step = int(np.nonzero(above)[0][0])
+            windows[index] = [grid[step - 1], grid[step]]
+    return [(low + high) / 2 for low, high in windows]
+
+
+def transfer_errors(parameters, rate, folder, binary):
+    """Offset and gain error (LSB) of the noise-free model's static transfer.
+
+    offset = first transition - 1 LSB, so a negative offset reads one code high near the bottom.
+    gain error = (last - first transition) - 254 LSB, so a transfer that compresses reads positive."""
+    first, last = transitions({**parameters, **QUIET}, rate, folder, binary)
+    return first - 1.0, last - first - 254.0
+
+
+def transfer_report(parameters, folder, binary):
+    """Offset and gain error at both rates, and the share of each group of model terms."""
+    report = {}
+    for rate in RATE_PINS:
+        offset, gain_error = transfer_errors(parameters, rate, folder, binary)
+        report[f"offset_{rate}_lsb"] = offset
+        report[f"gain_error_{rate}_lsb"] = gain_error
+        for group, ideal in IDEAL_TERMS.items():
+            without = transfer_errors({**parameters, **ideal}, rate, folder, binary)
+            report[f"offset_{rate}_from_{group}_lsb"] = offset - without[0]
+            report[f"gain_error_{rate}_from_{group}_lsb"] = gain_error - without[1]
+    return report
+
+
+def span_end_levels(codes=(0, 1, 2, 3, 252, 253, 254, 255)):
+    return SPAN_LOW + (np.asarray(codes, dtype=float) + 0.5) * LSB
+
+
+def gain_scaled(parameters, rate, gain):
+    """Parameters with the OTA curve of one rate scaled to gain dB at SPAN_END, all else as fitted."""
+    upper = rate.upper()
+    curve = [parameters.get(f"G{order}_{upper}", 0.0) for order in (1, 3, 5)]
+    if curve[0] <= 0:
+        raise BenchError(f"no OTA gain curve at {rate} to scale (G1 {curve[0]:.3g})")
+    scale = 10 ** ((gain_db(curve, SPAN_END) - gain) / 20)
+    return {**parameters, **{f"G{order}_{upper}": value * scale for order, value in zip((1, 3, 5), curve)}}
+
+
+def span_end_error(parameters, rate, gain, folder, binary):
+    """Worst code error (LSB) of the noise-free model at levels k + 0.5 LSB near both span ends."""
+    folder = Path(folder)
+    file = folder / "gain_params.txt"
+    write_parameters(file, {**gain_scaled(parameters, rate, gain), **QUIET})
+    levels = span_end_levels()
+    codes = convert_levels(levels, parameters=file, rate=RATE_PINS[rate], folder=folder, binary=binary)
+    return int(np.max(np.abs(codes - np.array([ideal_code(level) for level in levels]))))
+
+
+def gain_limit(parameters, rate, folder, binary, high=100.0, low=30.0, step=2.0, resolution=0.05):
+    """Least OTA gain at SPAN_END (dB) at which every span-end level still reads its own code.
+
+    A coarse sweep down from high finds the first gain that fails, so a gain that fails above a passing
+    one is never missed, and a bisection then narrows the step that holds the edge."""
+    if span_end_error(parameters, rate, high, folder, binary) > 0.5:
+        raise BenchError(f"the span ends read wrong at {rate} even with {high:g} dB")
+    passing = high
+    failing = None
+    for gain in np.arange(high - step, low - step / 2, -step):
+        if span_end_error(parameters, rate, gain, folder, binary) > 0.5:
+            failing = gain
+            break
+        passing = gain
+    if failing is None:
+        raise BenchError(f"the span ends read right at {rate} down to {low:g} dB")
+    while passing - failing > resolution:
+        middle = (passing + failing) / 2
+        if span_end_error(parameters, rate, middle, folder, binary) > 0.5:
+            failing = middle
+        else:
+            passing = middle
+    return passing
+
+
+def gain_limit_report(parameter_file, folder):
+    parameters = read_parameters(parameter_file)
+    folder = Path(folder)
+    binary = build(folder)
+    report = {}
+    for rate in RATE_PINS:
+        upper = rate.upper()
+        report[f"gain_span_end_{rate}_db"] = gain_db([parameters[f"G{order}_{upper}"] for order in (1, 3, 5)],
+                                                     SPAN_END)
+        report[f"gain_limit_{rate}_db"] = gain_limit(parameters, rate, folder, binary)
+    report["gain_limit_db"] = max(report["gain_limit_4k_db"], report["gain_limit_400_db"])
+    report["gain_margin_db"] = min(report[f"gain_span_end_{rate}_db"] - report["gain_limit_db"] for rate in RATE_PINS)
+    return report
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--linearity", metavar="PARAMETERS",
                         help="only run a long ramp through the model with this parameter file, for DNL and INL")
+    parser.add_argument("--gain-limit", metavar="PARAMETERS",
+                        help="only find the least OTA gain at the span ends that keeps their codes, with this "
+                             "parameter file")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
@@ -394,6 +552,16 @@ def main(argv=None):
         try:
             result = ramp_linearity(arguments.linearity, Path(arguments.folder or ROOT / "build" / "model" / "linearity"))
         except (OSError, BenchError) as error:
+            print(f"model_fit: {error}", file=sys.stderr)
+            return 1
+        for name, value in result.items():
+            print(f"{name} = {value:.4g}")
+        return 0
+    if arguments.gain_limit:
+        try:
+            result = gain_limit_report(arguments.gain_limit,
+                                       Path(arguments.folder or ROOT / "build" / "model" / "gain_limit"))
+        except (OSError, KeyError, BenchError) as error:
             print(f"model_fit: {error}", file=sys.stderr)
             return 1
         for name, value in result.items():
@@ -410,9 +578,11 @@ def main(argv=None):
         write_parameters(parameter_file, parameters)
         for name, value in report.items():
             print(f"{name} = {value:.5g}")
+        binary = build(folder)
         codes = convert_levels(sine_levels(arguments.record, arguments.cycles), parameters=parameter_file,
-                               folder=folder)
+                               folder=folder, binary=binary)
         result = spectrum(codes, arguments.cycles)
+        result.update(transfer_report(parameters, folder, binary))
     except (OSError, BenchError, waves.WaveError) as error:
         print(f"model_fit: {error}", file=sys.stderr)
         return 1

@@ -172,3 +172,97 @@ def test_current_fit():
     assert gm == pytest.approx(200e-9 / 0.065, rel=0.01)
     assert largest == pytest.approx(200e-9 * math.tanh(0.2 / 0.065), rel=0.01)
     assert slew_input == pytest.approx(0.065 * math.tanh(0.2 / 0.065), rel=0.02)
+
+
+# static transfer
+
+def test_s2d_offset_is_the_transfer_offset(binary, tmp_path):
+    offset, gain_error = model_fit.transfer_errors({"OFFSET_S2D": 0.3 * LSB}, "4k", tmp_path, binary)
+    assert offset == pytest.approx(-0.3, abs=0.01)
+    assert gain_error == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("rate", ["4k", "400"])
+def test_s2d_ratio_is_a_gain_error(binary, tmp_path, rate):
+    # transitions at 128 + (k - 128) / 1.004 LSB
+    offset, gain_error = model_fit.transfer_errors({"C3_C4": 1.004}, rate, tmp_path, binary)
+    assert offset == pytest.approx(128 - 127 / 1.004 - 1, abs=0.01)
+    assert gain_error == pytest.approx(254 / 1.004 - 254, abs=0.01)
+
+
+def test_transition_out_of_reach_fails(binary, tmp_path):
+    with pytest.raises(model_fit.BenchError, match="no transition to code 1"):
+        model_fit.transfer_errors({"C3_C4": 1.05}, "4k", tmp_path, binary)
+
+
+def test_terms_carry_their_share(binary, tmp_path):
+    report = model_fit.transfer_report({"OFFSET_S2D": 0.3 * LSB, "C3_C4": 1.004}, tmp_path, binary)
+    assert report["offset_4k_from_injection_lsb"] == pytest.approx(-0.3, abs=0.02)
+    assert report["gain_error_400_from_ratios_lsb"] == pytest.approx(254 / 1.004 - 254, abs=0.02)
+    assert report["offset_400_from_gain_lsb"] == pytest.approx(0.0, abs=0.01)
+    assert report["gain_error_4k_from_trips_lsb"] == pytest.approx(0.0, abs=0.01)
+
+
+# gain at the span ends
+
+def test_gain_is_scaled_at_the_span_end():
+    fitted = model_fit.read_parameters_text(cases.PARAMETERS_FITTED)
+    scaled = model_fit.gain_scaled(fitted, "4k", 60.0)
+    curve = [scaled[f"G{order}_4K"] for order in (1, 3, 5)]
+    assert model_fit.gain_db(curve, model_fit.SPAN_END) == pytest.approx(60.0, abs=1e-9)
+    assert scaled["G3_4K"] / scaled["G1_4K"] == pytest.approx(fitted["G3_4K"] / fitted["G1_4K"])
+    assert scaled["TRIP_SIGN"] == fitted["TRIP_SIGN"]
+
+
+@pytest.mark.parametrize("offset", [0.6, -0.6])
+def test_span_end_error_either_way(binary, tmp_path, offset):
+    parameters = {"G1_4K": 1e-5, "OFFSET_S2D": offset * LSB}
+    assert model_fit.span_end_error(parameters, "4k", 100.0, tmp_path, binary) == 1
+    parameters["OFFSET_S2D"] = offset / 3 * LSB
+    assert model_fit.span_end_error(parameters, "4k", 100.0, tmp_path, binary) == 0
+
+
+def test_low_gain_moves_the_span_ends(binary, tmp_path):
+    parameters = {"G1_400": 1e-5}
+    assert model_fit.span_end_error(parameters, "400", 80.0, tmp_path, binary) == 0
+    assert model_fit.span_end_error(parameters, "400", 40.0, tmp_path, binary) >= 1
+
+
+def test_gain_limit_finds_the_edge(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_fit, "span_end_error", lambda parameters, rate, gain, *rest: int(gain < 57.3))
+    assert model_fit.gain_limit({}, "4k", tmp_path, None) == pytest.approx(57.3, abs=0.05)
+
+
+def test_gain_limit_takes_the_highest_failure(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_fit, "span_end_error",
+                        lambda parameters, rate, gain, *rest: int(79 <= gain < 81 or gain < 50))
+    assert model_fit.gain_limit({}, "4k", tmp_path, None) == pytest.approx(81.0, abs=0.05)
+
+
+def test_gain_limit_that_never_fails_is_an_error(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_fit, "span_end_error", lambda *arguments: 0)
+    with pytest.raises(model_fit.BenchError, match="read right"):
+        model_fit.gain_limit({}, "4k", tmp_path, None)
+
+
+@pytest.mark.parametrize("limits", [(55.0, 61.0), (61.0, 55.0)])
+def test_gain_limit_is_the_worse_rate(monkeypatch, tmp_path, limits):
+    path = tmp_path / "parameters.txt"
+    path.write_text("G1_4K 1e-4\nG3_4K 0\nG5_4K 0\nG1_400 2e-4\nG3_400 0\nG5_400 0\n")
+    monkeypatch.setattr(model_fit, "build", lambda folder: None)
+    monkeypatch.setattr(model_fit, "gain_limit", lambda parameters, rate, *rest: dict(zip(("4k", "400"), limits))[rate])
+    report = model_fit.gain_limit_report(path, tmp_path)
+    assert report["gain_limit_db"] == 61.0
+    assert report["gain_span_end_4k_db"] == pytest.approx(80.0)
+    assert report["gain_margin_db"] == pytest.approx(20 * math.log10(5e3) - 61.0)
+
+
+@pytest.mark.parametrize("text", [cases.PARAMETERS_NO_VALUE, cases.PARAMETERS_NOT_A_NUMBER, ""])
+def test_garbled_parameter_file_fails(text):
+    with pytest.raises(model_fit.BenchError):
+        model_fit.read_parameters_text(text)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        model_fit.read_parameters(tmp_path / "missing.txt")

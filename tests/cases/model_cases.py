@@ -36,3 +36,14 @@ def integrator_pole(tau, frequency, capacitance=250e-15):
     """Capacitive feedback state driven by a current: -1 / (j w C (1 + j w tau))."""
     omega = 2 * np.pi * frequency
     return -1 / (1j * omega * capacitance * (1 + 1j * omega * tau))
+
+# parameter files as the bench writes them, and two that it never would
+PARAMETERS_FITTED = """\
+VREFP 0.75
+G1_4K 9.98271929e-05
+G3_4K 2.84461489e-05
+G5_4K 1.26011544e-05
+TRIP_SIGN -0.000461426
+"""
+PARAMETERS_NO_VALUE = "G1_4K 9.98e-05\nG3_4K\n"
+PARAMETERS_NOT_A_NUMBER = "G1_4K 9.98e-05\nG3_4K nan\n"
