@@ -241,85 +241,89 @@ set worst_cm = 180
 op
 let temperature_error = abs(v(temperature)-corner_temp)
 if temperature_error > 0.5
-  echo "no bias_gen currents for this corner (supply and temperature of no corner of this configuration)"
-  set failed = 1
+  set no_bias = 1
 end
 destroy all
 
-* both rates, each state on its own: voltage, then current injection
-foreach rate 4k 400
-  if $rate = 400
-    alter ibp dc = $&unit_p_400
-    alter ibn dc = $&unit_n_400
-    alter ibf dc = $&follower_400
-    alter ibd3 dc = $&unit_n_400
-    let rest = 9*unit_n_400
-    alter ibl3 dc = $&rest
-    alter ibd4 dc = $&unit_pcas_400
-    let rest = 9*unit_pcas_400
-    alter ibl4 dc = $&rest
-  end
-  foreach state amp s2d ufb
-    alter vprobe_{$state}_p acmag=1
-    ac dec 20 10 1g
-    set voltage_plot = $curplot
-    alter vprobe_{$state}_p acmag=0
-    alter iprobe_{$state}_p acmag=1
-    ac dec 20 10 1g
-    alter iprobe_{$state}_p acmag=0
+if $?no_bias
+  echo "no bias_gen currents for this corner (supply and temperature of no corner of this configuration)"
+  set failed = 1
+else
+  * both rates, each state on its own: voltage, then current injection
+  foreach rate 4k 400
+    if $rate = 400
+      alter ibp dc = $&unit_p_400
+      alter ibn dc = $&unit_n_400
+      alter ibf dc = $&follower_400
+      alter ibd3 dc = $&unit_n_400
+      let rest = 9*unit_n_400
+      alter ibl3 dc = $&rest
+      alter ibd4 dc = $&unit_pcas_400
+      let rest = 9*unit_pcas_400
+      alter ibl4 dc = $&rest
+    end
+    foreach state amp s2d ufb
+      alter vprobe_{$state}_p acmag=1
+      ac dec 20 10 1g
+      set voltage_plot = $curplot
+      alter vprobe_{$state}_p acmag=0
+      alter iprobe_{$state}_p acmag=1
+      ac dec 20 10 1g
+      alter iprobe_{$state}_p acmag=0
 
-    * return ratios, t differential and c common mode
-    * The sum and the difference of the two sides separate the modes of a single-ended injection.
-    let tv = -({$voltage_plot}.v({$state}_otap)-{$voltage_plot}.v({$state}_otan))/({$voltage_plot}.v({$state}_outp)-{$voltage_plot}.v({$state}_outn))
-    let io = vprobe_{$state}_p#branch-vprobe_{$state}_n#branch
-    let ti = io/(1-io)
-    let t = (tv*ti-1)/(tv+ti+2)
-    let tv = -({$voltage_plot}.v({$state}_otap)+{$voltage_plot}.v({$state}_otan))/({$voltage_plot}.v({$state}_outp)+{$voltage_plot}.v({$state}_outn))
-    let io = vprobe_{$state}_p#branch+vprobe_{$state}_n#branch
-    let ti = io/(1-io)
-    let c = (tv*ti-1)/(tv+ti+2)
+      * return ratios, t differential and c common mode
+      * The sum and the difference of the two sides separate the modes of a single-ended injection.
+      let tv = -({$voltage_plot}.v({$state}_otap)-{$voltage_plot}.v({$state}_otan))/({$voltage_plot}.v({$state}_outp)-{$voltage_plot}.v({$state}_outn))
+      let io = vprobe_{$state}_p#branch-vprobe_{$state}_n#branch
+      let ti = io/(1-io)
+      let t = (tv*ti-1)/(tv+ti+2)
+      let tv = -({$voltage_plot}.v({$state}_otap)+{$voltage_plot}.v({$state}_otan))/({$voltage_plot}.v({$state}_outp)+{$voltage_plot}.v({$state}_outn))
+      let io = vprobe_{$state}_p#branch+vprobe_{$state}_n#branch
+      let ti = io/(1-io)
+      let c = (tv*ti-1)/(tv+ti+2)
 
-    * margins at the first unity crossing
-    * The crossing is interpolated here, since meas would print every intermediate under one name.
-    let f = real(frequency)
-    let last = length(f)-2
-    foreach mode t c
-      let gain_db = db($mode)
-      let margin = 180+180/pi*cph($mode)
-      let k = 0
-      while (k < last) & (gain_db[k+1] >= 0)
-        let k = k+1
-      end
-      if (gain_db[k] >= 0) & (gain_db[k+1] < 0)
-        let x = gain_db[k]/(gain_db[k]-gain_db[k+1])
-        let crossover = f[k]*(f[k+1]/f[k])^x
-        let pm = margin[k]+x*(margin[k+1]-margin[k])
-        strcmp other_mode $mode t
-        if $other_mode = 0
-          echo "phase_margin_{$state}_{$rate}_deg = $&pm"
-          echo "crossover_{$state}_{$rate}_hz = $&crossover"
-          let worst = $worst_dm
-          if pm < worst
-            set worst_dm = $&pm
+      * margins at the first unity crossing
+      * The crossing is interpolated here, since meas would print every intermediate under one name.
+      let f = real(frequency)
+      let last = length(f)-2
+      foreach mode t c
+        let gain_db = db($mode)
+        let margin = 180+180/pi*cph($mode)
+        let k = 0
+        while (k < last) & (gain_db[k+1] >= 0)
+          let k = k+1
+        end
+        if (gain_db[k] >= 0) & (gain_db[k+1] < 0)
+          let x = gain_db[k]/(gain_db[k]-gain_db[k+1])
+          let crossover = f[k]*(f[k+1]/f[k])^x
+          let pm = margin[k]+x*(margin[k+1]-margin[k])
+          strcmp other_mode $mode t
+          if $other_mode = 0
+            echo "phase_margin_{$state}_{$rate}_deg = $&pm"
+            echo "crossover_{$state}_{$rate}_hz = $&crossover"
+            let worst = $worst_dm
+            if pm < worst
+              set worst_dm = $&pm
+            end
+          else
+            echo "cm_phase_margin_{$state}_{$rate}_deg = $&pm"
+            echo "cm_crossover_{$state}_{$rate}_hz = $&crossover"
+            let worst = $worst_cm
+            if pm < worst
+              set worst_cm = $&pm
+            end
           end
         else
-          echo "cm_phase_margin_{$state}_{$rate}_deg = $&pm"
-          echo "cm_crossover_{$state}_{$rate}_hz = $&crossover"
-          let worst = $worst_cm
-          if pm < worst
-            set worst_cm = $&pm
-          end
+          echo "no unity crossing of the $mode loop in state $state at $rate"
+          set failed = 1
         end
-      else
-        echo "no unity crossing of the $mode loop in state $state at $rate"
-        set failed = 1
       end
     end
   end
 end
 
 if $?failed
-  echo "some loop has no crossing or no bias, so no worst margin is given"
+  echo "some loop has no crossing, or no bias, so no worst margin is given"
 else
   echo "phase_margin_deg = $worst_dm"
   echo "cm_phase_margin_deg = $worst_cm"

@@ -59,3 +59,46 @@ The bench writes `model_params.txt` in its run folder, converts a 2048-sample si
 -0.15 dBFS at 4 kS/s, and prints `sndr_db`, `sfdr_db` and `enob` with the fitted figures.
 `measure.model_fit.convert_levels` converts a list of DC levels with a parameter file in the same way.
 `make linearity` runs a 33,280-sample ramp for DNL and INL after fitting at `CORNER`.
+
+## Gain at the span ends
+
+The boosted cascodes of ota_fc lose their gain first at the ends of the output swing, so the bench
+prints the gain of the fitted curve at 0.3 V of differential output, which is where an output sits at
+either end of the span. The OTA is the one in the extracted mdac_core that the gain deck simulates, and
+both OTAs of the macro are that core.
+
+| Figure | Meaning |
+|---|---|
+| `gain_span_end_4k_db`, `gain_span_end_400_db` | incremental gain at 0.3 V of output at each rate |
+| `gain_span_end_db` | the lower of the two |
+
+`make gain-limit CORNER=...` fits the model at the corner and then scales G1, G3 and G5 of one rate
+together, so that the gain at 0.3 V takes a given value while every other parameter stays as fitted. It
+converts the levels k + 0.5 LSB for k = 0 to 3 and 252 to 255 at that rate, and bisects for the least
+gain at which each still reads its own code, which is where the nearest transition has moved by 0.5 LSB.
+The noise terms are set to zero for this search, because a fixed-seed draw would move the result with
+the seed, and noise is judged by the SNDR row. It prints `gain_limit_4k_db`, `gain_limit_400_db`, their
+higher value `gain_limit_db`, and `gain_margin_db`, the least fitted span-end gain above that limit.
+The limit is highest at ff, 1.32 V, 85 C, with 60.5 dB at both rates (60.2 and 60.0 dB at tt, 59.2 and
+55.0 dB at ss, 4 kS/s and 400 S/s), while the fitted span-end gain is 75.9 dB or more at every corner
+and rate.
+
+## Offset and gain error
+
+The bench also finds the first (0 to 1) and last (254 to 255) code transitions of the noise-free model at
+both rates, by a grid of levels that is narrowed three times to about 1e-4 LSB. With the transitions in
+LSB above the span's bottom, the offset is the first transition less 1 LSB, and the gain error is the
+distance between the two less 254 LSB. A negative offset therefore reads one code high near the bottom,
+and a positive gain error is a transfer that compresses.
+
+| Figure | Meaning |
+|---|---|
+| `offset_4k_lsb`, `offset_400_lsb` | offset at each rate |
+| `gain_error_4k_lsb`, `gain_error_400_lsb` | gain error at each rate |
+| `offset_RATE_from_GROUP_lsb`, `gain_error_RATE_from_GROUP_lsb` | the change when that group of terms is set to its ideal value |
+
+The groups are `injection` (OFFSET_S2D, OFFSET_M1, OFFSET_M2), `ratios` (C1_C2_M1, C1_C2_M2, C3_C4),
+`gain` (G1, G3 and G5 at both rates), `trips` (the five comparator trip points) and `settling` (the time
+constants and SLEW_INPUT). The shares need not add up exactly, since the terms interact. Note that the
+characteriser sets the injection offsets to zero, so an offset that the transistors show and this bench
+does not is charge injection or another effect that the model leaves out.
