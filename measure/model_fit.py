@@ -272,6 +272,10 @@ def gain_db(coefficients, v):
     return -20 * math.log10(abs(g1 + 3 * g3 * v ** 2 + 5 * g5 * v ** 4))
 
 
+def least_span_end_gain(report):
+    return min(report[f"gain_span_end_{rate}_db"] for rate, _, _ in RATES)
+
+
 def fit_current(table):
     """gm (S), the largest output current (A) and the input at which the OTA slews (V)."""
     vin = waves.column(table, table_scale(table))
@@ -350,7 +354,7 @@ def characterise(folder, header, netlist):
             parameters[f"TAU_{state.upper()}_{upper}"] = tau
             report[f"tau_{state}_{rate}_us"] = tau * 1e6
     parameters["SWING_MAX"] = min(report["swing_4k_v"], report["swing_400_v"])
-    report["gain_span_end_db"] = min(report["gain_span_end_4k_db"], report["gain_span_end_400_db"])
+    report["gain_span_end_db"] = least_span_end_gain(report)
 
     # Offset storage takes the OTA offset out, and the netlist is symmetric at the nominal sample, so
     # charge injection is common mode and moves no transfer here: the offsets stay 0.

@@ -205,6 +205,12 @@ def test_terms_carry_their_share(binary, tmp_path):
 
 # gain at the span ends
 
+@pytest.mark.parametrize("gains", [(79.3, 75.9), (75.9, 79.3)])
+def test_span_end_gain_is_the_lower_rate(gains):
+    report = {"gain_span_end_4k_db": gains[0], "gain_span_end_400_db": gains[1]}
+    assert model_fit.least_span_end_gain(report) == 75.9
+
+
 def test_gain_is_scaled_at_the_span_end():
     fitted = model_fit.read_parameters_text(cases.PARAMETERS_FITTED)
     scaled = model_fit.gain_scaled(fitted, "4k", 60.0)
