@@ -35,3 +35,4 @@ VCH0 ch0 0 pwl(
 + {td+430.25*tclk+10n} {dvdd})
 
 .include macro.inc
+.include codes.inc

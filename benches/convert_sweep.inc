@@ -62,3 +62,4 @@ VCH0 ch0 0 pwl(
 + {td+942.25*tclk+10n} {dvdd})
 
 .include macro.inc
+.include codes.inc

@@ -13,21 +13,6 @@ hold_leakage: drift of every held charge and c3n against the selected tap at 400
 .csparam t_mdac2={td+53*tclk}
 .csparam t_mdac1={td+61*tclk}
 
-* supplies
-VAVDD avdd 0 {vdd}
-VDVDD dvdd 0 {dvdd}
-
-* references through 500 ohm, 20 pF at each pin
-VREFP_SRC vrefp_src 0 0.75
-VREFN_SRC vrefn_src 0 0.45
-VVCM_SRC vcm_src 0 0.6
-RREFP vrefp_src vrefp 500
-RREFN vrefn_src vrefn 500
-RVCM vcm_src vcm 500
-CREFP vrefp 0 20p
-CREFN vrefn 0 20p
-CVCM vcm 0 20p
-
 * AIN0 at the bottom of the span, the unselected taps at 0 V
 VAIN0 ain0_src 0 0.3
 VAIN1 ain1_src 0 {ain_off}
@@ -38,32 +23,11 @@ RAIN1 ain1_src ain1 100k
 RAIN2 ain2_src ain2 100k
 RAIN3 ain3_src ain3 100k
 
-* clock and control pins, channel 0
-VCLK clk 0 pulse(0 {dvdd} {td} 2n 2n {tclk/2-2n} {tclk})
-VRST rst_n 0 pwl(0 0 1u 0 1.002u {dvdd})
-VPD pd 0 0
-VRATE rate 0 0
+* channel 0 at 400 S/s
 VCH1 ch1 0 0
 VCH0 ch0 0 0
-
-* macro
-.include ../top/savcyc_core.spice
-.include ../top/savcyc.spice
-Xadc avdd 0 dvdd 0 ain0 ain1 ain2 ain3 vrefp vrefn vcm clk rst_n pd rate ch1 ch0
-+ code7 code6 code5 code4 code3 code2 code1 code0 valid savcyc
-CCODE7 code7 0 20f
-CCODE6 code6 0 20f
-CCODE5 code5 0 20f
-CCODE4 code4 0 20f
-CCODE3 code3 0 20f
-CCODE2 code2 0 20f
-CCODE1 code1 0 20f
-CCODE0 code0 0 20f
-CVALID valid 0 20f
-
-* pacing
-.param twake={td+tclk}
-.include pacing.inc
+.param rate_pin=0
+.include macro.inc
 
 .tran {tclk/8} {tstop}
 .save v(ain0) v(ain0_src) v(xadc.xcore.xs2d.c3n) v(xadc.xcore.out1p) v(xadc.xcore.out1n)

@@ -1,5 +1,5 @@
-* whole-macro body of the convert and over-range benches, which set tclk, td, tstop, ts2d, rate_pin and
-* the tap and CH sources
+* whole macro with its supplies, references, control pins and pacing, for decks that set tclk, td, rate_pin
+* and the tap and CH sources
 
 * supplies
 VAVDD avdd 0 {vdd}
@@ -42,35 +42,3 @@ CVALID valid 0 20f
 * pacing
 .param twake={td+tclk}
 .include pacing.inc
-
-.tran {tclk/8} {tstop}
-
-.control
-run
-rusage all
-
-* OTA1's output late in the first S2D transfer (AIN0 at the bottom of the span), an analog figure beside the codes
-let s2d_out = 1000*(v(xadc.xcore.out1p)-v(xadc.xcore.out1n))
-meas tran s2d_output_mv find s2d_out at=$&ts2d
-
-linearize v(clk) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(ch1) v(ch0) v(ain0_src) v(ain1_src) v(ain2_src) v(ain3_src)
-let clk = v(clk)
-let valid = v(valid)
-let code7 = v(code7)
-let code6 = v(code6)
-let code5 = v(code5)
-let code4 = v(code4)
-let code3 = v(code3)
-let code2 = v(code2)
-let code1 = v(code1)
-let code0 = v(code0)
-let ch1 = v(ch1)
-let ch0 = v(ch0)
-let ain0 = v(ain0_src)
-let ain1 = v(ain1_src)
-let ain2 = v(ain2_src)
-let ain3 = v(ain3_src)
-set wr_singlescale
-set wr_vecnames
-wrdata codes.txt clk valid code7 code6 code5 code4 code3 code2 code1 code0 ch1 ch0 ain0 ain1 ain2 ain3
-.endc

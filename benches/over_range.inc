@@ -26,3 +26,4 @@ VCH1 ch1 0 0
 VCH0 ch0 0 0
 
 .include macro.inc
+.include codes.inc
