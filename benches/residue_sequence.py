@@ -10,45 +10,44 @@ CASES = 9
 
 def decode(wait, ph, c):
     s = {}
-    settle = c != 0
-    early = settle and c != 7
+    early = c != 7
     sampling = ph == (WAIT_PHASES - 1) if wait else ph == 7
     amp1 = (not wait) and ph in (2, 4, 6)
     amp2 = (not wait) and ph % 2 == 1
-    quiet = not (sampling and (c == 1 or c >= 5))
-    tr = (wait or ph != 0) and not (ph == (0 if wait else 1) and c == 0)
-    s["tap0"] = tr
-    s["c4rst"] = tr
-    s["trk"] = (not sampling) and tr
-    s["top"] = (sampling and settle) or ((not wait) and ph == 0)
-    s["xfer"] = (not wait) and ph == 0 and settle
+    refresh = 1 <= c <= 4
+    quiet = not (sampling and (c == 0 or c >= 5))
+    tracking = wait or ph != 0
+    s["tap0"] = tracking
+    s["c4rst"] = tracking
+    s["trk"] = (not sampling) and tracking
+    s["top"] = sampling or ((not wait) and ph == 0)
+    s["xfer"] = (not wait) and ph == 0
     for k in ("samp1", "rst1", "ufb1", "cmr1", "fb1", "samp2", "fb2", "dac2", "ufb2", "rst2", "cmr2"):
         s[k] = False
     if wait:
-        s["rst1"] = settle
-        s["ufb1"] = early if sampling else settle
-        s["cmr1"] = sampling and c == 1
+        s["rst1"] = True
+        s["ufb1"] = early or not sampling
+        s["cmr1"] = sampling and c == 0
     elif amp1:
-        s["fb1"] = settle
+        s["fb1"] = True
     elif ph != 0:
-        s["samp1"] = settle and not sampling
-        s["rst1"] = settle and sampling
+        s["samp1"] = not sampling
+        s["rst1"] = sampling
         s["ufb1"] = early
-    s["refresh1"] = quiet if wait else (not amp1) and ph != 0 and 1 <= c <= 4
+    s["refresh1"] = quiet if wait else (not amp1) and ph != 0 and refresh
     if wait:
-        s["rst2"] = settle
-        s["ufb2"] = settle
-        s["cmr2"] = sampling and c == 1
+        s["rst2"] = True
+        s["ufb2"] = True
+        s["cmr2"] = sampling and c == 0
     elif amp2:
-        s["fb2"] = settle
-        s["dac2"] = settle
+        s["fb2"] = True
+        s["dac2"] = True
     else:
-        s["samp2"] = settle
+        s["samp2"] = True
         s["ufb2"] = early
-    s["refresh2"] = quiet if wait else (not amp2) and 1 <= c <= 4
+    s["refresh2"] = quiet if wait else (not amp2) and refresh
     s["osh1set"] = c == 7 and ((ph == WAIT_PHASES - 1) if wait else ph % 2 == 1)
     s["osh2set"] = c == 7 and (not wait) and ph % 2 == 0
-    s["clock7"] = c == 7
     return s
 
 
@@ -57,7 +56,7 @@ phases = [0, 1] + [7, 0, 1] * (CASES - 1)
 slots += [(False, ph, c) for ph in phases for c in range(8)]
 CLOCKS = len(slots)
 
-# before the first edge the switches sit as in a settle clock of the wait
+# before the first edge the switches sit as in a clock of the wait
 start = decode(True, 0, 1)
 names = ["tap0", "c4rst", "trk", "top", "xfer", "rst1", "ufb1", "samp1", "osh1", "chg1", "shr1", "cmr1",
          "rst2", "ufb2", "samp2", "fb2", "dac2", "osh2", "chg2", "shr2", "cmr2"]
@@ -66,8 +65,7 @@ initial = {n: start.get(n, False) for n in names}
 initial.update(osh1=False, osh2=False, chg1=True, shr1=False, chg2=True, shr2=False)
 
 p = {1: True, 2: True}
-prev = None
-for k, slot in enumerate(slots):
+for slot in slots:
     s = decode(*slot)
     old_p = dict(p)
     for m in (1, 2):
@@ -79,13 +77,10 @@ for k, slot in enumerate(slots):
                 nn = old_p[m] if half == 0 else p[m]
                 value = (p[m] and nn) if n.startswith("chg") else (not p[m] and not nn)
             elif n.startswith("osh"):
-                m = n[-1]
-                before = prev["clock7"] if prev else False   # every clock 0 is shorted
-                value = before or (half == 1 and s[f"osh{m}set"])
+                value = half == 1 and s[f"osh{n[-1]}set"]
             else:
                 value = s[n]
             levels[n].append(bool(value))
-    prev = s
 
 BLOCK_START = 2 * 40
 BLOCK = 2 * 24
@@ -141,10 +136,10 @@ def source(name, comment):
 
 
 comments = {
-    "tap0": "S2D tap 0, tracking from clock 1 of phase 2 to the end of phase 8",
+    "tap0": "S2D tap 0, tracking from phase 2 to the end of phase 8",
     "c4rst": "S2D C4 reset, with the tap",
     "trk": "S2D top plates at VCM while tracking",
-    "top": "S2D top plates on OTA1 from clock 1 of phase 8 to the end of phase 1",
+    "top": "S2D top plates on OTA1 in phases 8 and 1",
     "xfer": "S2D transfer in phase 1",
     "rst1": "MDAC1 bottom plates at VCM in the wait and in phase 8",
     "ufb1": "MDAC1 unity feedback, opened at clock 7 of phases 2 and 8",
@@ -152,7 +147,7 @@ comments = {
     "osh1": "OTA1 output short",
     "chg1": "MDAC1 CMFB charge, parked on between refreshes",
     "shr1": "MDAC1 CMFB share",
-    "cmr1": "MDAC1 CMFB reset in clock 1 of the last wait phase",
+    "cmr1": "MDAC1 CMFB reset in clock 0 of the last wait phase",
     "rst2": "MDAC2 bottom plates at VCM in the wait",
     "ufb2": "MDAC2 unity feedback, opened at clock 7 of phase 1",
     "samp2": "MDAC2 samples OTA1 in phase 1",
@@ -168,8 +163,8 @@ text = [
     "* Clock k starts at at(k). The wait takes clocks 0 to 39 and its last phase samples the first case; every",
     "* further case runs phases 8, 1 and 2, so sources that only follow the phase repeat every 24 clocks from",
     "* just after clock 40 (r=), and the DAC and tap sources list each case.",
-    "* Before clock 0 the switches stand as in a settle clock of the wait, so that the run starts with both",
-    "* OTAs in unity feedback rather than open loop.",
+    "* Before clock 0 the switches stand as in a clock of the wait, so that the run starts with both OTAs in",
+    "* unity feedback rather than open loop.",
     "",
 ]
 for n in names:
@@ -179,48 +174,51 @@ for n in names:
     text.append(body)
     text.append("")
 
-# DAC of MDAC2: d of case k in its phase 2 and again in the next phase 8
+# DAC of MDAC2: d of case k through its phase 2 and the phase 8 that follows
 dac = levels["dac2"]
+
+
+def dac_span(case):
+    p2 = 48 + 24 * (case - 1)
+    return p2, min(p2 + 16, CLOCKS)
+
+
 for name, func, comment in (("dacp2", "up", "MDAC2 DAC, d = +1"), ("dacm2", "down", "MDAC2 DAC, d = -1"),
                             ("dacz2", "zero", "MDAC2 DAC, d = 0")):
     lines = [f"* {comment}", f"V{name} {name}_in 0 pwl(0 0"]
     for case in range(1, CASES + 1):
-        p2 = 48 + 24 * (case - 1)
+        lo, hi_ = dac_span(case)
+        assert all(dac[2 * lo: 2 * hi_])
         level = f"{{{func}(d{case})}}"
-        row = []
-        for lo, hi_ in ((p2 + 1, p2 + 8), (p2 + 9, p2 + 16)):
-            assert all(dac[2 * lo: 2 * min(hi_, CLOCKS)]) or lo >= CLOCKS
-            if lo >= CLOCKS:
-                continue
-            row.append(f"{{at({lo})}} 0 {{at({lo})+tr}} {level} {{at({hi_})}} {level} {{at({hi_})+tr}} 0")
-        lines.append("+ " + " ".join(row))
+        lines.append(f"+ {{at({lo})}} 0 {{at({lo})+tr}} {level} {{at({hi_})}} {level} {{at({hi_})+tr}} 0")
     lines[-1] += ")"
     text += lines + [""]
 
 # check the DAC pulses cover exactly the amplify clocks
 cover = [False] * (2 * CLOCKS)
 for case in range(1, CASES + 1):
-    p2 = 48 + 24 * (case - 1)
-    for lo, hi_ in ((p2 + 1, p2 + 8), (p2 + 9, p2 + 16)):
-        for h in range(2 * lo, min(2 * hi_, 2 * CLOCKS)):
-            cover[h] = True
+    lo, hi_ = dac_span(case)
+    for h in range(2 * lo, 2 * hi_):
+        cover[h] = True
 assert cover == dac, "dac cover"
 
-# tap level: case k is sampled in the phase 8 before its phase 1; it changes in clock 0 of the previous phase 2
-lines = ["* tap level of each case, moved in clock 0 of phase 2 while every tap switch is open",
+# Tap level: case k + 1 is tracked from case k's phase 2 on. The level moves in the second half of clock 7
+# of case k's phase 1, after the measurement has read case k's target at the opening of MDAC2's early
+# switch, and while the tap switch is open.
+lines = ["* tap level of each case, moved late in phase 1 while every tap switch is open",
          "VAIN0 ain0_src 0 pwl(0 {vcm_level+vin1}"]
 row = []
 for case in range(1, CASES):
-    t = 48 + 24 * (case - 1) + 0.5
+    t = 40 + 24 * (case - 1) + 7.5
     row.append(f"{{at({t:g})}} {{vcm_level+vin{case}}} {{at({t:g})+10n}} {{vcm_level+vin{case + 1}}}")
 for i in range(0, len(row), 2):
     lines.append("+ " + " ".join(row[i:i + 2]))
 lines[-1] += ")"
 text += lines
-# tap switch must be open when the level moves
+# tap switch must be open when the level moves, and MDAC2's early switch already open
 for case in range(1, CASES):
-    h = 2 * (48 + 24 * (case - 1)) + 1
-    assert not levels["tap0"][h]
+    h = 2 * (40 + 24 * (case - 1) + 7) + 1
+    assert not levels["tap0"][h] and not levels["ufb2"][h]
 
 Path("benches/residue.inc").write_text("\n".join(text) + "\n")
 print(CLOCKS, "clocks")

@@ -318,7 +318,7 @@ module savcyc_model #(
     endcase
   endfunction
 
-  // feedback closes at clock 1 from a shorted output
+  // feedback closes at the phase's first edge, from a shorted output
   always @(posedge s2d_xfer) begin
     xfer_1 = 1'b1;
     drive_1 = 1'b1;

@@ -1,9 +1,10 @@
 // Sequencer and redundancy correction of the savcyc cyclic ADC.
 // A conversion is eight phases of eight clocks. In each phase one MDAC amplifies while the other samples at
 // its own OTA's inputs, a comparator pair strobes on the amplifying stage's output at the falling edge inside
-// clock 7, and the decision drives the next phase's DAC. Seven 1.5-bit decisions and a last sign decision
-// give code = (S + 255) / 2. PD or RST_N puts the macro to sleep at once; it wakes through two flops on CLK,
-// waits five phases with both OTAs idle, and then converts without a break.
+// clock 7, and the decision drives the next phase's DAC from the phase's first edge. Every switch changes
+// at that edge, and the switch drivers, which close late, keep the break-before-make. Seven 1.5-bit
+// decisions and a last sign decision give code = (S + 255) / 2. PD or RST_N puts the macro to sleep at once;
+// it wakes through two flops on CLK, waits five phases with both OTAs idle, and then converts without a break.
 `timescale 1us / 1ns
 
 module adc_control (
@@ -149,7 +150,7 @@ module adc_control (
     if (!rst_n)           channel <= 2'd0;
     else if (track_start) channel <= ch_sync[1];
 
-  // decisions, read at clock 0 of the phase after their strobe
+  // decisions, read at the edge that ends their strobe's clock 7
   logic signed [1:0] decision [1:7];
   logic signed [1:0] d_now;
   logic              sign_now;
@@ -213,72 +214,76 @@ module adc_control (
   function automatic slot_t decode(input logic wait_slot, input logic [2:0] ph, input logic [2:0] clk_index,
                                    input logic [1:0] chan, input logic signed [1:0] d);
     slot_t s;
-    logic  settle;            // clocks 1 to 7
-    logic  early;             // clocks 1 to 6, before the sampling stage's top plate opens
+    logic  early;             // clocks 0 to 6, before the sampling stage's top plate opens
     logic  sampling;          // wait phase 5 or phase 8: the S2D samples at OTA1's inputs
     logic  amp1;
     logic  amp2;
+    logic  refresh;           // clocks 1 to 4 of an idle phase
     logic  quiet_wait;        // refresh on every clock of the wait, except at the Cc reset and before the sample
     s        = '0;
-    settle   = clk_index != 3'd0;
-    early    = settle && clk_index != 3'd7;
+    early    = clk_index != 3'd7;
     sampling = wait_slot ? ph == 3'(WAIT_PHASES - 1) : ph == 3'd7;
     amp1     = !wait_slot && (ph == 3'd2 || ph == 3'd4 || ph == 3'd6);     // phases 3, 5, 7
     amp2     = !wait_slot && ph[0];                                        // phases 2, 4, 6, 8
-    quiet_wait = !(sampling && (clk_index == 3'd1 || clk_index >= 3'd5));
+    refresh  = clk_index >= 3'd1 && clk_index <= 3'd4;
+    quiet_wait = !(sampling && (clk_index == 3'd0 || clk_index >= 3'd5));
 
     // S2D: tracks from phase 2 to the end of phase 8, transfers in phase 1
-    if ((wait_slot || ph != 3'd0) && !(ph == (wait_slot ? 3'd0 : 3'd1) && clk_index == 3'd0)) begin
+    if (wait_slot || ph != 3'd0) begin
       s.tap   = 4'b0001 << chan;
       s.c4rst = 1'b1;
     end
-    s.trk  = !sampling && (wait_slot || ph != 3'd0) && !(ph == (wait_slot ? 3'd0 : 3'd1) && clk_index == 3'd0);
-    s.top  = (sampling && settle) || (!wait_slot && ph == 3'd0);
-    s.xfer = !wait_slot && ph == 3'd0 && settle;
+    s.trk  = !sampling && (wait_slot || ph != 3'd0);
+    s.top  = sampling || (!wait_slot && ph == 3'd0);
+    s.xfer = !wait_slot && ph == 3'd0;
 
     // MDAC1 on OTA1
     if (wait_slot) begin
-      s.m1_rst   = settle;
-      s.m1_ufb   = sampling ? early : settle;
-      s.m1_cmrst = sampling && clk_index == 3'd1;
+      s.m1_rst   = 1'b1;
+      s.m1_ufb   = !sampling || early;
+      s.m1_cmrst = sampling && clk_index == 3'd0;
     end else if (amp1) begin
-      s.m1_fb   = settle;
-      s.m1_dacp = settle && d == 2'sd1;
-      s.m1_dacm = settle && d == -2'sd1;
-      s.m1_dacz = settle && d == 2'sd0;
+      s.m1_fb   = 1'b1;
+      s.m1_dacp = d == 2'sd1;
+      s.m1_dacm = d == -2'sd1;
+      s.m1_dacz = d == 2'sd0;
     end else if (ph != 3'd0) begin
-      s.m1_samp = settle && !sampling;
-      s.m1_rst  = settle && sampling;
+      s.m1_samp = !sampling;
+      s.m1_rst  = sampling;
       s.m1_ufb  = early;
     end
-    s.m1_refresh = wait_slot ? quiet_wait : !amp1 && ph != 3'd0 && clk_index >= 3'd1 && clk_index <= 3'd4;
+    s.m1_refresh = wait_slot ? quiet_wait : !amp1 && ph != 3'd0 && refresh;
 
     // MDAC2 on OTA2
     if (wait_slot) begin
-      s.m2_rst   = settle;
-      s.m2_ufb   = settle;
-      s.m2_cmrst = sampling && clk_index == 3'd1;
+      s.m2_rst   = 1'b1;
+      s.m2_ufb   = 1'b1;
+      s.m2_cmrst = sampling && clk_index == 3'd0;
     end else if (amp2) begin
-      s.m2_fb   = settle;
-      s.m2_dacp = settle && d == 2'sd1;
-      s.m2_dacm = settle && d == -2'sd1;
-      s.m2_dacz = settle && d == 2'sd0;
+      s.m2_fb   = 1'b1;
+      s.m2_dacp = d == 2'sd1;
+      s.m2_dacm = d == -2'sd1;
+      s.m2_dacz = d == 2'sd0;
     end else begin
-      s.m2_samp = settle;
+      s.m2_samp = 1'b1;
       s.m2_ufb  = early;
     end
-    s.m2_refresh = wait_slot ? quiet_wait : !amp2 && clk_index >= 3'd1 && clk_index <= 3'd4;
+    s.m2_refresh = wait_slot ? quiet_wait : !amp2 && refresh;
 
-    // sign decision: threshold of the lo comparator of pair B at VCM from phase 8 to the read
-    s.sign = !wait_slot && ((ph == 3'd7 && settle) || (ph == 3'd0 && clk_index == 3'd0));
+    // Sign decision: the threshold of pair B's lo comparator sits at VCM through phase 8, and stays there
+    // through clock 0 of phase 1, since that comparator is still strobed until the falling edge in it.
+    s.sign = !wait_slot && (ph == 3'd7 || (ph == 3'd0 && clk_index == 3'd0));
     return s;
   endfunction
 
-  // The DAC is off in clock 0, so it always uses a stored decision.
+  // An amplify phase takes its DAC at the edge that reads the decision, straight from the comparators,
+  // and from the stored decision after that.
   logic signed [1:0] d_for_next;
   logic [1:0]        chan_for_next;
 
-  assign d_for_next    = next_phase != 3'd0 ? decision[next_phase] : 2'sd0;
+  assign d_for_next    = next_waiting || next_phase == 3'd0 ? 2'sd0
+                       : next_clock == 3'd0                 ? d_now
+                       :                                      decision[next_phase];
   assign chan_for_next = track_start ? ch_sync[1] : channel;
   assign slot_d        = decode(next_waiting, next_phase, next_clock, chan_for_next, d_for_next);
 
@@ -287,7 +292,8 @@ module adc_control (
     else        slot_q <= slot_d;
 
   // Half-clock signals from the falling edge: the strobes, the output shorts and the CMFB refresh.
-  // chg = P & N and shr = ~P & ~N never overlap, since P and N change on opposite edges.
+  // chg = P & N and shr = ~P & ~N never overlap, since P and N change on opposite edges. Each output short
+  // is the same kind of AND, so it cannot glitch either.
   logic strobe_a_n, strobe_b_n, osh1_n, osh2_n, osh1_p, osh2_p;
   logic p1, n1, p2, n2;
 
@@ -308,9 +314,8 @@ module adc_control (
       n2         <= p2;
     end
 
-  // Before an amplify phase the output short holds from the falling edge in clock 7. Every clock 0 is
-  // shorted too, since both OTAs then have no feedback and would run open loop into a rail; the short
-  // meets a closing feedback switch only at the start of clock 1, when no charge is being sampled.
+  // Before an amplify phase the OTA's output is shorted from the falling edge in clock 7, once its early
+  // switch has opened, until the edge that closes its feedback, so it never runs open loop into a rail.
   always_ff @(posedge clk or negedge awake)
     if (!awake) begin
       osh1_p <= 1'b0;
@@ -318,8 +323,8 @@ module adc_control (
       p1     <= 1'b1;
       p2     <= 1'b1;
     end else begin
-      osh1_p <= clock == 3'd7;
-      osh2_p <= clock == 3'd7;
+      osh1_p <= next_clock == 3'd7 && (next_waiting ? next_phase == 3'(WAIT_PHASES - 1) : next_phase[0]);
+      osh2_p <= next_clock == 3'd7 && !next_waiting && !next_phase[0];
       p1     <= slot_d.m1_refresh ? !p1 : 1'b1;
       p2     <= slot_d.m2_refresh ? !p2 : 1'b1;
     end
@@ -339,7 +344,7 @@ module adc_control (
   assign m1_ufb   = slot_q.m1_ufb & awake;
   assign m1_rst   = slot_q.m1_rst & awake;
   assign m1_cmrst = slot_q.m1_cmrst & awake;
-  assign m1_osh   = (osh1_n | osh1_p) & awake;
+  assign m1_osh   = osh1_n & osh1_p & awake;
   assign m1_chg   = p1 & n1 & awake;
   assign m1_shr   = ~p1 & ~n1 & awake;
 
@@ -351,7 +356,7 @@ module adc_control (
   assign m2_ufb   = slot_q.m2_ufb & awake;
   assign m2_rst   = slot_q.m2_rst & awake;
   assign m2_cmrst = slot_q.m2_cmrst & awake;
-  assign m2_osh   = (osh2_n | osh2_p) & awake;
+  assign m2_osh   = osh2_n & osh2_p & awake;
   assign m2_chg   = p2 & n2 & awake;
   assign m2_shr   = ~p2 & ~n2 & awake;
 

@@ -8,16 +8,14 @@
 + l_strb l_sgn l_code7 l_code6 l_code5 l_code4 l_code3 l_code2 l_code1 l_code0 l_valid
 
 * input buffers
-Xiclk clk clk_i clk_ib dvdd dvss drivers
-Xirst rst_n rst_i rst_ib dvdd dvss drivers
-Xipd pd pd_i pd_ib dvdd dvss drivers
-Xirate rate rate_i rate_ib dvdd dvss drivers
-Xich1 ch1 ch1_i ch1_ib dvdd dvss drivers
-Xich0 ch0 ch0_i ch0_ib dvdd dvss drivers
+Xiclk clk clk_i clk_ib dvdd dvss buffer
+Xirst rst_n rst_i rst_ib dvdd dvss buffer
+Xipd pd pd_i pd_ib dvdd dvss buffer
+Xirate rate rate_i rate_ib dvdd dvss buffer
+Xich1 ch1 ch1_i ch1_ib dvdd dvss buffer
+Xich0 ch0 ch0_i ch0_ib dvdd dvss buffer
 
-* switch drivers
-Xdsleep l_sleep sleep sleep_b dvdd dvss drivers
-Xdrate l_rate rate_a rate_ab dvdd dvss drivers
+* switch drivers, which close late
 Xdtap3 l_tap3 tap3 tap3_b dvdd dvss drivers
 Xdtap2 l_tap2 tap2 tap2_b dvdd dvss drivers
 Xdtap1 l_tap1 tap1 tap1_b dvdd dvss drivers
@@ -48,9 +46,13 @@ Xdrst2 l_rst2 rst2 rst2_b dvdd dvss drivers
 Xdchg2 l_chg2 chg2 chg2_b dvdd dvss drivers
 Xdshr2 l_shr2 shr2 shr2_b dvdd dvss drivers
 Xdcmr2 l_cmr2 cmr2 cmr2_b dvdd dvss drivers
-Xdstra l_stra stra stra_b dvdd dvss drivers
-Xdstrb l_strb strb strb_b dvdd dvss drivers
 Xdsgn l_sgn sgn sgn_b dvdd dvss drivers
+
+* buffers into the level shifters, with fast edges on both outputs
+Xdsleep l_sleep sleep sleep_b dvdd dvss buffer
+Xdrate l_rate rate_a rate_ab dvdd dvss buffer
+Xdstra l_stra stra stra_b dvdd dvss buffer
+Xdstrb l_strb strb strb_b dvdd dvss buffer
 
 * level shifters to avdd
 * Every gate on the analog side that these nets reach, PMOS or not, takes the shifted copy. A PMOS
@@ -61,15 +63,15 @@ Xlstra stra stra_b stra_av stra_av_b avdd avss level_shift
 Xlstrb strb strb_b strb_av strb_av_b avdd avss level_shift
 
 * output buffers
-Xocode7 l_code7 code7 code7_b dvdd dvss drivers
-Xocode6 l_code6 code6 code6_b dvdd dvss drivers
-Xocode5 l_code5 code5 code5_b dvdd dvss drivers
-Xocode4 l_code4 code4 code4_b dvdd dvss drivers
-Xocode3 l_code3 code3 code3_b dvdd dvss drivers
-Xocode2 l_code2 code2 code2_b dvdd dvss drivers
-Xocode1 l_code1 code1 code1_b dvdd dvss drivers
-Xocode0 l_code0 code0 code0_b dvdd dvss drivers
-Xovalid l_valid valid valid_b dvdd dvss drivers
+Xocode7 l_code7 code7 code7_b dvdd dvss buffer
+Xocode6 l_code6 code6 code6_b dvdd dvss buffer
+Xocode5 l_code5 code5 code5_b dvdd dvss buffer
+Xocode4 l_code4 code4 code4_b dvdd dvss buffer
+Xocode3 l_code3 code3 code3_b dvdd dvss buffer
+Xocode2 l_code2 code2 code2_b dvdd dvss buffer
+Xocode1 l_code1 code1 code1_b dvdd dvss buffer
+Xocode0 l_code0 code0 code0_b dvdd dvss buffer
+Xovalid l_valid valid valid_b dvdd dvss buffer
 
 * bias and thresholds
 Xbias vbn vbncas vbp vbpcas rate_av sleep_av sleep_av_b avdd avss bias_gen
