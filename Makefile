@@ -87,3 +87,9 @@ plots: model layout
 .PHONY: flow
 flow:
 	flow/run_flow.sh $(BUILD)/flow finish
+
+# CPU ledger of the last `signoff run` of each configuration: every run's start, end and step counts
+.PHONY: ledger
+ledger:
+	python3 -m measure.ledger $(BUILD)/signoff/savcyc/spec
+	python3 -m measure.ledger $(BUILD)/signoff/mdac_core/spec

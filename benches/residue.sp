@@ -47,6 +47,11 @@ RAIN1 ain_idle ain1 100k
 RAIN2 ain_idle ain2 100k
 RAIN3 ain_idle ain3 100k
 
+* The analog is asleep at the operating point, as in the whole macro, and wakes a quarter clock before
+* clock 0, where the wait of the switch sequence begins.
+VSLEEP sleep_av 0 pwl(0 {vdd} {at(0)-tclk/4} {vdd} {at(0)-tclk/4+tr} 0)
+VSLEEPB sleep_av_b 0 pwl(0 0 {at(0)-tclk/4} 0 {at(0)-tclk/4+tr} {vdd})
+
 * switch drivers
 .include residue.inc
 Xdtap0 tap0_in tap0 tap0_b dvdd 0 drivers
@@ -73,9 +78,9 @@ Xdchg2 chg2_in chg2 chg2_b dvdd 0 drivers
 Xdshr2 shr2_in shr2 shr2_b dvdd 0 drivers
 Xdcmr2 cmr2_in cmr2 cmr2_b dvdd 0 drivers
 
-* bias and thresholds, awake at 4 kS/s
-Xbias vbn vbncas vbp vbpcas dvdd 0 dvdd avdd 0 bias_gen
-Xladder vrefp vrefn thh thl 0 dvdd avdd 0 ladder
+* bias and thresholds at 4 kS/s
+Xbias vbn vbncas vbp vbpcas avdd sleep_av sleep_av_b avdd 0 bias_gen
+Xladder vrefp vrefn thh thl sleep_av sleep_av_b avdd 0 ladder
 
 * S2D on OTA1, taps 1 to 3 held open
 Xs2d ain0 ain1 ain2 ain3 vcm sum1p sum1n out1p out1n tap0 tap0_b 0 dvdd 0 dvdd 0 dvdd
@@ -83,21 +88,21 @@ Xs2d ain0 ain1 ain2 ain3 vcm sum1p sum1n out1p out1n tap0 tap0_b 0 dvdd 0 dvdd 0
 
 * MDAC1, the next stage: it samples OTA2 at OTA1's inputs and never amplifies here
 Xcore1 sum1p sum1n out1p out1n out1p out1n b11p b11n b12p b12n vcm vbn vbncas vbp vbpcas
-+ chg1 chg1_b shr1 shr1_b cmr1 cmr1_b ufb1 ufb1_b 0 avdd 0 mdac_core
++ chg1 chg1_b shr1 shr1_b cmr1 cmr1_b ufb1 ufb1_b sleep_av avdd 0 mdac_core
 Xsw1 sum1p sum1n out1p out1n b11p b11n b12p b12n out2p out2n vrefp vrefn vcm
 + samp1 samp1_b 0 dvdd 0 dvdd 0 dvdd 0 dvdd osh1 osh1_b rst1 rst1_b avdd 0 mdac_switches
 
 * MDAC2 under test
 Xcore2 sum2p sum2n out2p out2n out2p out2n b21p b21n b22p b22n vcm vbn vbncas vbp vbpcas
-+ chg2 chg2_b shr2 shr2_b cmr2 cmr2_b ufb2 ufb2_b 0 avdd 0 mdac_core
++ chg2 chg2_b shr2 shr2_b cmr2 cmr2_b ufb2 ufb2_b sleep_av avdd 0 mdac_core
 Xsw2 sum2p sum2n out2p out2n b21p b21n b22p b22n out1p out1n vrefp vrefn vcm
 + samp2 samp2_b fb2 fb2_b dacp2 dacp2_b dacm2 dacm2_b dacz2 dacz2_b osh2 osh2_b rst2 rst2_b avdd 0 mdac_switches
 
-* comparator pairs on both outputs, idle
-Xcah out1p out1n thh thl vcm 0 dvdd 0 0 qah avdd 0 comparator_sa
-Xcal out1p out1n thl thh vcm 0 dvdd 0 0 qal avdd 0 comparator_sa
-Xcbh out2p out2n thh thl vcm 0 dvdd 0 0 qbh avdd 0 comparator_sa
-Xcbl out2p out2n thl thh vcm 0 dvdd 0 0 qbl avdd 0 comparator_sa
+* comparator pairs on both outputs, never strobed
+Xcah out1p out1n thh thl vcm 0 dvdd 0 sleep_av qah avdd 0 comparator_sa
+Xcal out1p out1n thl thh vcm 0 dvdd 0 sleep_av qal avdd 0 comparator_sa
+Xcbh out2p out2n thh thl vcm 0 dvdd 0 sleep_av qbh avdd 0 comparator_sa
+Xcbl out2p out2n thl thh vcm 0 dvdd 0 sleep_av qbl avdd 0 comparator_sa
 
 * wire loads of the long runs
 XCwo1p out1p 0 cparasitic c=10f
@@ -122,9 +127,9 @@ Xratio ratio_sump ratio_sumn ratio_out ratio_out ratio_out ratio_out ratio_b1 ra
 
 .endif
 
-* The step is held to a quarter of the usual one. Before every clock 0 was shorted, the OTA swung toward a
-* rail in the gap after an amplify phase and with tclk/8 steps the solver stopped there (timestep too
-* small); the limit stays, since this sequence has not been run with the larger step since.
+* The step is held to a quarter of the usual one. Before the output shorts were added, the OTA swung toward
+* a rail after an amplify phase and with tclk/8 steps the solver stopped there (timestep too small); the
+* limit stays, since the bench has not been run with the larger step since.
 .tran {tclk/8} {at(248)} 0 {tclk/32}
 
 .control

@@ -56,13 +56,11 @@ phases = [0, 1] + [7, 0, 1] * (CASES - 1)
 slots += [(False, ph, c) for ph in phases for c in range(8)]
 CLOCKS = len(slots)
 
-# before the first edge the switches sit as in a clock of the wait
-start = decode(True, 0, 1)
 names = ["tap0", "c4rst", "trk", "top", "xfer", "rst1", "ufb1", "samp1", "osh1", "chg1", "shr1", "cmr1",
          "rst2", "ufb2", "samp2", "fb2", "dac2", "osh2", "chg2", "shr2", "cmr2"]
 levels = {n: [] for n in names}          # per half clock
-initial = {n: start.get(n, False) for n in names}
-initial.update(osh1=False, osh2=False, chg1=True, shr1=False, chg2=True, shr2=False)
+# before the first edge every switch is parked open, as in sleep
+initial = {n: False for n in names}
 
 p = {1: True, 2: True}
 for slot in slots:
@@ -163,8 +161,7 @@ text = [
     "* Clock k starts at at(k). The wait takes clocks 0 to 39 and its last phase samples the first case; every",
     "* further case runs phases 8, 1 and 2, so sources that only follow the phase repeat every 24 clocks from",
     "* just after clock 40 (r=), and the DAC and tap sources list each case.",
-    "* Before clock 0 the switches stand as in a clock of the wait, so that the run starts with both OTAs in",
-    "* unity feedback rather than open loop.",
+    "* Before clock 0 every switch is open, as in sleep, and the bench wakes the analog half a clock earlier.",
     "",
 ]
 for n in names:
