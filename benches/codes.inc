@@ -6,7 +6,9 @@
 run
 rusage all
 
-* OTA1's output late in the first S2D transfer (AIN0 at the bottom of the span), an analog figure beside the codes
+* OTA1's output in the first S2D transfer (AIN0 at the bottom of the span) as MDAC2 samples it, an analog
+* figure beside the codes. It is read just before MDAC2's top plate opens, because pair A's strobe half a
+* clock later kicks the output and leaves it a few mV off after MDAC2 has taken its sample.
 let s2d_out = 1000*(v(xadc.xcore.out1p)-v(xadc.xcore.out1n))
 meas tran s2d_output_mv find s2d_out at=$&ts2d
 

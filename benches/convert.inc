@@ -4,7 +4,7 @@
 .param td={tclk/2}
 .param lsb={0.6/256}
 .param tstop={td+(46+64*conversions)*tclk}
-.csparam ts2d={td+49.75*tclk}
+.csparam ts2d={td+48.9*tclk}
 
 * Taps through 100k, eight levels over two rounds of the channels. Code m comes from channel (m - 1) mod 4.
 * A tap and CH change only in clock 4 of phase 1, when no tap switch is closed, two conversions before

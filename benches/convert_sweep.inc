@@ -4,7 +4,7 @@
 .param td={tclk/2}
 .param lsb={0.6/256}
 .param tstop={td+1070*tclk}
-.csparam ts2d={td+49.75*tclk}
+.csparam ts2d={td+48.9*tclk}
 
 * Taps through 100k. A tap changes only in clock 4 of phase 1, when no tap switch is closed, and a level
 * belongs to the code that comes out two conversions later.

@@ -4,7 +4,7 @@
 .param td={tclk/2}
 .param lsb={0.6/256}
 .param tstop={td+(46+64*4)*tclk}
-.csparam ts2d={td+49.75*tclk}
+.csparam ts2d={td+48.9*tclk}
 
 * Channel 0 through 100k at 2.5 and 253.5 LSB, twice. The unselected taps sit at 0 V for the first two
 * codes and at AVDD for the last two, so they reach both ends of the absolute tap range while C3 tracks.
