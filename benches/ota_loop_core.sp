@@ -23,20 +23,20 @@ XWREFN vrefn 0 cparasitic c=20f
 
 * bias_gen's unit currents
 * Taken from operating points of bias_gen at each corner of this configuration, which is told by its
-* supply. The 400 S/s figures are per unit device: bias_gen then runs ten units on about the same branch
+* supply. The 400 S/s figures are per unit device: bias_gen then runs three units on about the same branch
 * current. The control section checks the temperature as well and gives no margin at any other corner.
 .param corner = {abs(vdd-1.08) < 1e-3 ? 1 : (abs(vdd-1.32) < 1e-3 ? 2 : (abs(vdd-1.2) < 1e-3 ? 0 : -1))}
 .func pick(typical, slow, fast) {corner == 1 ? slow : (corner == 2 ? fast : typical)}
 .param corner_temp = {corner < 0 ? -999 : pick(27, 0, 85)}
 * NMOS unit (MN1), PMOS unit (MP2), vbpcas leg unit (MD4, fed by an uncascoded NMOS unit), follower (MF)
 .param unit_n_4k = {pick(101.7n, 86.22n, 127.2n)}
-.param unit_n_400 = {pick(9.316n, 8.074n, 11.53n)}
+.param unit_n_400 = {pick(31.97n, 27.47n, 39.48n)}
 .param unit_p_4k = {pick(100.5n, 86.81n, 123.7n)}
-.param unit_p_400 = {pick(9.248n, 8.057n, 11.37n)}
+.param unit_p_400 = {pick(31.65n, 27.50n, 38.87n)}
 .param unit_pcas_4k = {pick(132.3n, 99.08n, 179.8n)}
-.param unit_pcas_400 = {pick(12.58n, 9.453n, 17.42n)}
+.param unit_pcas_400 = {pick(42.77n, 32.04n, 58.23n)}
 .param follower_4k = {pick(28.93n, 36.76n, 24.91n)}
-.param follower_400 = {pick(11.87n, 12.57n, 8.83n)}
+.param follower_400 = {pick(41.00n, 41.23n, 42.96n)}
 .csparam corner_temp = {corner_temp}
 .csparam unit_n_400 = {unit_n_400}
 .csparam unit_p_400 = {unit_p_400}
@@ -56,7 +56,7 @@ XBF avdd bn_drain vbn 0 sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 IBF vbn 0 {follower_4k}
 XBCF bn_drain vbn cap_cmim w=16u l=16u
 * vbncas: a unit diode over the level diode
-* At 400 S/s the level diode carries the current of all ten units, so IBL3 adds the other nine.
+* At 400 S/s the level diode carries the current of all three units, so IBL3 adds the other two.
 IBD3 avdd vbncas {unit_n_4k}
 XBD3 vbncas vbncas ncas_level 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XBL3 ncas_level ncas_level 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -256,10 +256,10 @@ else
       alter ibn dc = $&unit_n_400
       alter ibf dc = $&follower_400
       alter ibd3 dc = $&unit_n_400
-      let rest = 9*unit_n_400
+      let rest = 2*unit_n_400
       alter ibl3 dc = $&rest
       alter ibd4 dc = $&unit_pcas_400
-      let rest = 9*unit_pcas_400
+      let rest = 2*unit_pcas_400
       alter ibl4 dc = $&rest
     end
     foreach state amp s2d ufb

@@ -25,24 +25,26 @@ XMF fd d1 vbn avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 XMFC avdd sleep_b fd avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMFS vbn vbn avss avss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ follower load, a tenth of a unit
 XMFSS vbn rate_b fsx avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMFSX fsx vbn avss avss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ rate = 0: keeps 10 nA in the follower
+XMFSX fsx vbn avss avss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ rate = 0: keeps a unit current in the follower
 XCF d1 vbn cap_cmim w=16u l=16u  $ ties d1 to vbn above the loop crossover: at 7u square the follower loop had only 41 to 43 deg
 
 * rate = 0 core
-* Every core device grows tenfold in fingers of its own width, so the current a branch
-* stays nearly the same and the density in a unit drops to one tenth. Only drains are
-* switched, because a long NMOS with its gate parked leaks several nA at the fast corner.
-XMP1X p1x vbp avdd avdd sg13_lv_pmos w=18u ng=9 l=2u as=3.4p ad=3.4p ps=23.4u pd=23.4u
+* Every core device grows threefold in fingers of its own width, so the current a branch
+* stays nearly the same and the density in a unit drops to one third. A tenth left the OTAs
+* at ff, 85 C with about 58 dB in the macro and 0.9 LSB of error at the span ends at 400 S/s.
+* Only drains are switched, because a long NMOS with its gate parked leaks several nA at the
+* fast corner.
+XMP1X p1x vbp avdd avdd sg13_lv_pmos w=4u ng=2 l=2u as=1.36p ad=0.68p ps=9.36u pd=4.68u
 XMP1S p1 rate p1x avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP1T p1 rate_b p1x avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP2X p2x vbp avdd avdd sg13_lv_pmos w=18u ng=9 l=2u as=3.4p ad=3.4p ps=23.4u pd=23.4u
+XMP2X p2x vbp avdd avdd sg13_lv_pmos w=4u ng=2 l=2u as=1.36p ad=0.68p ps=9.36u pd=4.68u
 XMP2S vbp rate p2x avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNC1X n1x vbncas y1x avss sg13_lv_nmos w=9u ng=9 l=2u as=1.7p ad=1.7p ps=13.4u pd=13.4u
-XMN1X y1x vbn avss avss sg13_lv_nmos w=9u ng=9 l=2u as=1.7p ad=1.7p ps=13.4u pd=13.4u
+XMNC1X n1x vbncas y1x avss sg13_lv_nmos w=2u ng=2 l=2u as=0.68p ad=0.34p ps=5.36u pd=2.68u
+XMN1X y1x vbn avss avss sg13_lv_nmos w=2u ng=2 l=2u as=0.68p ad=0.34p ps=5.36u pd=2.68u
 XMN1S d1 rate n1x avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN1T d1 rate_b n1x avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN2S n2 rate_b n2x avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMN2X n2x vbn rs avss sg13_lv_nmos w=72u ng=9 l=2u as=13.6p ad=13.6p ps=83.4u pd=83.4u
+XMN2X n2x vbn rs avss sg13_lv_nmos w=16u ng=2 l=2u as=5.44p ad=2.72p ps=33.36u pd=16.68u
 
 * core cut-off and parking
 * Short NMOS cut-offs that see the whole supply in sleep are stacked pairs elsewhere in this
@@ -76,7 +78,7 @@ XMI2 rate_b rate ri1 avdd sg13_lv_pmos w=0.15u l=0.3u as=0.051p ad=0.051p ps=0.9
 XMI3 rate_b rate ri2 avss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMI4 ri2 rate avss avss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* Both cascode legs carry 100 nA at either rate: the mirror and the replica grow tenfold
+* Both cascode legs carry 100 nA at either rate: the mirror and the replica grow threefold
 * together at rate = 0, so the level device below the replica keeps its density.
 * Every series cut-off and rate switch has its source on the mirror's free drain, which
 * takes up the slack. With the source on a bias near mid-rail it has only about 0.5 V of
@@ -87,26 +89,26 @@ XMI4 ri2 rate avss avss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98
 * such Vgs (0.15 to 0.28 V over the corners).
 XMA3 a3 vbp avdd avdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMA3S a3 rate a3x avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMA3X a3x vbp avdd avdd sg13_lv_pmos w=18u ng=9 l=2u as=3.4p ad=3.4p ps=23.4u pd=23.4u
+XMA3X a3x vbp avdd avdd sg13_lv_pmos w=4u ng=2 l=2u as=1.36p ad=0.68p ps=9.36u pd=4.68u
 XMC3 c3 sleep a3 avdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMC3B vbncas sleep c3 avdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMD3 vbncas vbncas nl avss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMD3S vbncas rate_b d3x avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD3X d3x vbncas nl avss sg13_lv_nmos w=9u ng=9 l=2u as=1.7p ad=1.7p ps=13.4u pd=13.4u
+XMD3X d3x vbncas nl avss sg13_lv_nmos w=2u ng=2 l=2u as=0.68p ad=0.34p ps=5.36u pd=2.68u
 XML3 nl nl avss avss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMK5 vbncas sleep avss avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * vbpcas leg
 * The PMOS units are in moderate inversion, so a triode device of one sixteenth of the
-* replica under the same gate drops 0.15 to 0.23 V at rate = 1 (up to 0.31 V at rate = 0).
+* replica under the same gate drops 0.15 to 0.23 V at rate = 1 (more at rate = 0).
 XMA4 a4 vbn avss avss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMA4S a4 rate_b a4x avss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMA4X a4x vbn avss avss sg13_lv_nmos w=9u ng=9 l=2u as=1.7p ad=1.7p ps=13.4u pd=13.4u
+XMA4X a4x vbn avss avss sg13_lv_nmos w=2u ng=2 l=2u as=0.68p ad=0.34p ps=5.36u pd=2.68u
 XMC4 c4 sleep_b a4 avss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMC4B vbpcas sleep_b c4 avss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMD4 vbpcas vbpcas pl avdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD4S vbpcas rate d4x avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMD4X d4x vbpcas pl avdd sg13_lv_pmos w=18u ng=9 l=2u as=3.4p ad=3.4p ps=23.4u pd=23.4u
+XMD4X d4x vbpcas pl avdd sg13_lv_pmos w=4u ng=2 l=2u as=1.36p ad=0.68p ps=9.36u pd=4.68u
 XML4 pl vbpcas avdd avdd sg13_lv_pmos w=2u l=32u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMK6 vbpcas sleep_b avdd avdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

@@ -53,7 +53,7 @@ Ports
      - Power-down request, asynchronous, active high
    * - RATE
      - in
-     - 1 selects the 4 kS/s bias, 0 the 400 S/s bias (one tenth)
+     - 1 selects the 4 kS/s bias, 0 the 400 S/s bias (one third)
    * - CH[1:0]
      - in
      - Channel select
