@@ -4,8 +4,10 @@
 * The first stage pulls out_b up hard and down through a weak long device into a fixed capacitor, so
 * out_b and, one stage later, out close only after the slow fall, while they open within a fraction of
 * a nanosecond. Switches that open and close at the same CLK edge therefore break before they make,
-* with no bias and no static path. The capacitor outweighs the heaviest switch load (four 1u/0.13u
-* PMOS gates, about 8 fF), so the gap moves by about 1 ns between the heaviest and lightest nets.
+* with no bias and no static path. The capacitor outweighs most switch loads (four 1u/0.13u PMOS
+* gates, about 8 fF), so the gap moves by about 1 ns between those nets. The MDAC feedback switches
+* carry two 2u/0.3u PMOS gates (about 17 fF) and close about 3 ns later still, which only widens
+* their gap.
 
 * first stage, fast up and slow down
 XP1 out_b in dvdd dvdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ opens a 40 fF out_b in well under 1 ns

@@ -327,3 +327,134 @@ and their sleep leakage, the remaining DVDD-driven gates (all with sources betwe
 clear, the release sequence from the parked operating point, the capacitor array's centroids and the
 extracted C1/C2 (near 0.999), the follower capacitor against a hand model (about 70 degrees at 16 um), and
 the pairing of the eight convert levels with their channels.
+
+Review of the landed second and third steps, and of the fourth step
+-------------------------------------------------------------------
+
+The landed tree was measured and read as at a design review (findings L1 to L9), and the plan of the fourth
+step was then reviewed by hand arithmetic (P1 to P5). The rows below are the ones this step closes. L5 to L9
+and P4 (supply order, VALID in sleep, the residue sequence test, the stale records) are left for the next
+step. "Run" names a ``signoff sim`` run of one bench at one corner; the CI figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what was run
+   * - L1
+     - high
+     - convert_400 at ff, 85 C read 2 LSB off. A whole clock of non-overlap let c3n and the S2D island
+       float for 39 us, and OTA1's gain at the 400 S/s bias was suspected.
+     - Clock 0 removed: every phase changes at one CLK edge and the switch drivers close about 10 ns late.
+       The 400 S/s bias went from a tenth to a third of the 4 kS/s bias, after the macro's span-end error
+       was measured at a tenth, a fifth, a third and a half (doc/failures.rst).
+     - codes_400 at every corner, the project's codes_400_split_supply (ff, DVDD 1.08 V) and
+       ota_gain_span_end (model bench, at least 61 dB). Run before the bias change: convert_400 at ff with
+       DVDD 1.08 V gave 1 LSB, at ff 2 LSB, at ss 1 LSB.
+   * - L2
+     - high
+     - An unselected tap at AVDD pulled c3n to 1.12 V and took 75 LSB off another channel's sample.
+     - T-switch taps with the middle node held at VCM while off.
+     - over_range_4k and over_range_400 (ff, AVDD 1.32 V, DVDD 1.08 V, taps at 0 V and at AVDD). Run: 80 LSB
+       and a stopped run on the landed tree, 0 and 1 LSB after the change.
+   * - L3
+     - high
+     - core_phase_margin counted on the schematic, since its bench held undrawn blocks.
+     - benches/ota_loop_core.sp holds mdac_core alone, biased by ideal currents into copies of bias_gen's
+       unit devices, with its neighbours as capacitances, at both rates and in all three states.
+     - signoff/mdac_core.toml. Run: 85.3 (tt), 86.4 (ss), 84.7 (ff) degrees, common mode 89.6 to 90.1,
+       and SIGNOFF PASS for that configuration with the 400 S/s bias at a tenth. The bench's 400 S/s
+       currents were then taken again from bias_gen at a third.
+   * - L4
+     - high
+     - CI took 98 minutes, with the power run (54 minutes) started only after the convert runs.
+     - Benches in signoff/savcyc.toml run longest first, and `make ledger` writes each run's start, end and
+       step counts.
+     - The ledger of the CI run (doc/cpu_ledger.rst). The wake-up wait was not resized in this step, so
+       the power run keeps its 107 clocks.
+   * - P1
+     - high
+     - Each hold lasts to the next stage's top-plate opening, 312.5 us for the S2D island at 400 S/s.
+     - Leakage replicas on the S2D top plates and 2u/0.3u MDAC feedback PMOS (doc/failures.rst).
+     - hold_leakage at ff, 85 C, DVDD 1.08 V with five rows at most 0.1 LSB. Run: 0.023 (S2D), 0.028
+       (MDAC2), 0.012 LSB (MDAC1), against 0.180, 0.032 and 0.016 on the landed tree.
+   * - P2
+     - high
+     - A gain row at zero output would pass while the span ends miss.
+     - The model bench prints the gain at 0.3 V of differential output at both rates, and its limit is
+       the least gain at which the model keeps the span ends within 0.5 LSB (`make gain-limit`).
+     - ota_gain_span_end. Run: 75.9 dB at ff, 400 S/s with the bias at a tenth, against a limit of 60.5 dB.
+       The macro itself read about 58 dB at that bias, which the DC gain curve does not show (see L1).
+   * - P3
+     - medium
+     - The gap cannot come from the logic, and delay-matched drivers cost every whole-macro run.
+     - The gap is built in the drivers on DVDD with no bias, four MOS and one capacitor a driver.
+     - driver_gap at every corner (at least 2 ns). Run: 9.3, 11.3 and 8.5 ns; 8% more timepoints on the
+       51-clock segment, 9% more in the power run.
+   * - P5
+     - medium
+     - An unselected tap at 0 V leaks into c3n through the selected tap's 100 kohm source.
+     - T-switch taps.
+     - tap_leakage_pin and tap_leakage_source in hold_leakage. Run: 0.0015 LSB from the source, against
+       0.094 on the landed tree.
+
+Review of the fourth step as built
+----------------------------------
+
+A reviewer who had only the requirements, the plan and the built change worked cases through the new
+drivers, sequencer, T-switches and leakage replicas by reading, hand arithmetic and two short runs of
+single devices and of driver_gap. Six faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and what was run
+   * - F1
+     - high
+     - At 400 S/s, ff, 85 C the transfer sat about 1 LSB compressed at both span ends, and the rows passed
+       only on the levels chosen (0 LSB read 1 and 2.15 read 3 with DVDD at 1.08 V).
+     - The 400 S/s bias at a third instead of a tenth, chosen on the hold_leakage figures (doc/failures.rst).
+       Levels at k + 0.95 LSB near the span ends are not added yet.
+     - codes_400 and codes_400_split_supply in CI.
+   * - F2
+     - low
+     - The convert benches' S2D figure was read after pair A's strobe, which left a lasting 2.6 mV step.
+     - Read just before MDAC2's top plate opens (td + 48.9 tclk).
+     - The figure printed by every convert and over-range run.
+   * - F3
+     - low
+     - VALID stays high through sleep when PD follows VALID and CLK stops (L7).
+     - Clear VALID whenever the macro is not awake.
+     - Not done in this step. A logic_bench case.
+   * - F4
+     - low
+     - In sleep each tap at AVDD pushes about 30 nA through its outer PMOS into VCM, so four such taps
+       would add about 120 nA to the sleep figure, still under 200 nA.
+     - A longer or stacked outer PMOS, or the taps at AVDD in the split-supply sleep deck.
+     - Not done in this step. The sleep copy with taps at 0.3 V, 0.9 V and AVDD of the next step.
+   * - F5
+     - low
+     - The driver comment and driver_gap's heaviest load assume four 1u/0.13u PMOS gates, but the feedback
+       PMOS is now 2u/0.3u, which only delays its closing by about 3 ns.
+     - Correct the comment and add that load to driver_gap.
+     - Not done in this step.
+   * - F6
+     - low
+     - The datasheet still gives the taps as 0.3 to 0.9 V and states neither the supply order nor the
+       absolute tap range.
+     - The datasheet of the next step.
+     - Not done in this step.
+
+Found sound by the same reviewer: the break-before-make at every shared node, including wake-up, RATE
+changes and PD; the decision path from the comparators to the DAC at the slow corner; the T-switch with
+taps at 0 V and AVDD, selected and unselected; the replicas for either output sign and under mismatch of
+their gates; sleep and wake; and the drivers' power (about 30 nW at 4 kS/s).

@@ -95,7 +95,9 @@ In clock 0 after an amplify phase the feedback and DAC switches are already open
 switch is not yet closed, so the OTA ran open loop and swung to about -0.8 V differential within half a
 clock before recovering in clock 1. It did no harm to the sampled charge, since the other stage's top plate
 had floated at clock 7, but the swing drove junctions towards forward bias and broke the transient at some
-corners. Both output shorts are now on in every clock 0 as well.
+corners. Both output shorts were then on in every clock 0 as well. Clock 0 is gone now (see "Nodes floating
+for a clock at 400 S/s" below), and the short ends at the rising edge that starts the amplify phase, about
+10 ns before the feedback switch closes.
 
 Whole-macro transient stops with timestep too small
 ---------------------------------------------------
@@ -279,8 +281,8 @@ transfer's share were found.
 Tried in that deck, without committing: every S2D switch on a floating node at 0.15 um (tap, transfer and
 tracking switches) gave -298.09 mV, and a dummy tap mux on C3p's bottom plate, so that both sides float
 and leak alike, gave -297.95 mV. Both move the transfer by less than 0.15 LSB, so the open-loop gain at
-the low bias is the larger part, and a cure needs OTA1's gain at 400 S/s raised in the drawn core. That
-is not done, and the codes_400 row stands in signoff/pending.
+the low bias is the larger part, and a cure needs OTA1's gain at 400 S/s raised in the drawn core. The cure that followed is in
+"Span-end error at the 400 S/s bias" below.
 
 Co-simulated logic answering up to 100 ns late
 ----------------------------------------------
@@ -337,3 +339,57 @@ of the .model line, d_cosim could not open the file, and the logic never ran: no
 value at any corner. The bench now links the file into its run folder under a lower-case name, as signoff
 does for the decks, and a test checks that from a folder with capitals. Run again by `signoff sim` from a
 clone under /tmp/AgreeCheck_X it gave 1 (tt), 1 (ss) and 0 LSB (ff).
+
+Nodes floating for a clock at 400 S/s
+-------------------------------------
+
+Every phase began with a whole clock of non-overlap (clock 0), in which c3n and the S2D's summing island
+floated: 3.9 us at 4 kS/s and 39 us at 400 S/s, where leakage moved c3n by about 30 mV at ff, 85 C. The
+sequencer now changes every phase's switches at its first CLK edge, and each switch driver closes its
+switch about 10 ns after it opens the others (a weak 0.15u/8u NMOS into a 31 fF cap_cmim in its first
+stage, no bias and no static path). driver_gap gave 9.3 (tt), 11.3 (ss) and 8.5 ns (ff), where the old
+driver pair made before it broke by 0.07 to 0.18 ns. On the first 51 clocks of convert_400 at ff, 85 C
+with DVDD at 1.08 V, OTA1's output before MDAC2 samples it moved only from -298.09 to -298.38 mV, and the
+summing nodes stood 0.198 mV apart either way, so the float was a small part of the 400 S/s error. The
+segment cost 13,385 accepted timepoints and 41,496 iterations against 12,416 and 37,372 before (8% and
+11% more), and the power run at tt 17,804 timepoints against 16,284.
+
+Unselected tap above DVDD pulls the sample
+------------------------------------------
+
+Each tap switch was one transmission gate whose PMOS gate sat at DVDD. A tap at AVDD (1.32 V) with DVDD at
+1.08 V kept that PMOS on, and a tap at 0 V leaked through its NMOS at Vgs = 0. On the landed tree the new
+over-range bench (channel 0 at 2.5 and 253.5 LSB, the other taps at 0 V and then at AVDD, ff, 85 C,
+AVDD 1.32 V, DVDD 1.08 V) read 251 for 253.5 LSB with the taps at 0 V and 82 for 2.5 LSB with them at AVDD
+at 4 kS/s (80 LSB), and at 400 S/s the run stopped with timestep too small at ain0 at 10.46 ms. Each tap is
+now a T-switch whose middle node is held at VCM while it is off, with a 0.15u/0.5u outer PMOS. The same
+bench then read within 1 LSB at both rates (signoff sim, 0 LSB at 4 kS/s, 1 LSB at 400 S/s before the
+400 S/s bias change).
+
+Uneven leakage of the held S2D sample
+-------------------------------------
+
+With clock 0 gone the S2D island still holds its sample for eight clocks (312.5 us at 400 S/s), and
+hold_leakage read a drift of 0.180 LSB over that hold at ff, 85 C with DVDD at 1.08 V on the landed tree,
+against 0.1 LSB allowed. The cause is OTA1's early-switch PMOS (1u/0.13u in the drawn core, gate at DVDD),
+which leaks 0.135 pA more on the side whose output sits at 0.75 V than on the side at 0.45 V. Two PMOS
+replicas on trk_b, each from one top plate to the other side's C4 bottom plate, give both sides the same
+leak, and the MDAC feedback PMOS went from 1u/0.13u to 2u/0.3u for the same reason on MDAC1's floating
+bottom plates. hold_leakage then read 0.023 (S2D), 0.028 (MDAC2) and 0.012 LSB (MDAC1). A longer
+early-switch PMOS in the drawn core would remove the cause, and is left for the next layout change.
+
+Span-end error at the 400 S/s bias
+----------------------------------
+
+With the float and the leakage cured, convert_400 at ff, 85 C still read 0 LSB as 1, 3.85 LSB as 5 and
+252.15 LSB as 251 (2 LSB), and with DVDD at 1.08 V it read 1 LSB. The characteriser's gain curve gives
+75.9 dB at 0.3 V of output at 400 S/s there, and the model stays within 0.5 LSB at the span ends down to
+60.5 dB, so the OTA's own DC gain is not the cause. In the macro, though, each MDAC's output at -300 mV
+ended about 0.8 mV short, which reads as about 58 dB, and the error grew stage by stage to 2.06 mV (0.88
+LSB) referred to the input after MDAC1 (hold_leakage at ff, 85 C, DVDD 1.08 V, outputs at the end of
+clock 6). A pair A strobe on OTA1's output also left a lasting step of 2.6 mV there, which a settled
+high-gain loop would not keep. The same figure was 1.42 mV with the 400 S/s bias at a fifth of the 4 kS/s
+bias, 1.16 mV at a third, 1.03 mV at a half and 0.78 mV at 4 kS/s, so the OTAs at a tenth of the bias
+and 85 C keep far less gain in the switched macro than in the DC sweep. We did not trace the mechanism
+further (the gain boosters at the low bias are the first suspect). bias_gen now runs the 400 S/s bias at a
+third, which costs about three times the OTA power of the old 400 S/s setting and leaves 4 kS/s as it was.
