@@ -354,7 +354,8 @@ step. "Run" names a ``signoff sim`` run of one bench at one corner; the CI figur
        was measured at a tenth, a fifth, a third and a half (doc/failures.rst).
      - codes_400 at every corner, the project's codes_400_split_supply (ff, DVDD 1.08 V) and
        ota_gain_span_end (model bench, at least 61 dB). Run before the bias change: convert_400 at ff with
-       DVDD 1.08 V gave 1 LSB, at ff 2 LSB, at ss 1 LSB.
+       DVDD 1.08 V gave 1 LSB, at ff 2 LSB, at ss 1 LSB. After it: 1 LSB at tt, ss, ff and ff with DVDD
+       1.08 V.
    * - L2
      - high
      - An unselected tap at AVDD pulled c3n to 1.12 V and took 75 LSB off another channel's sample.

@@ -393,3 +393,6 @@ bias, 1.16 mV at a third, 1.03 mV at a half and 0.78 mV at 4 kS/s, so the OTAs a
 and 85 C keep far less gain in the switched macro than in the DC sweep. We did not trace the mechanism
 further (the gain boosters at the low bias are the first suspect). bias_gen now runs the 400 S/s bias at a
 third, which costs about three times the OTA power of the old 400 S/s setting and leaves 4 kS/s as it was.
+With it convert_400 read within 1 LSB at tt, ss and ff and at ff with DVDD at 1.08 V (signoff sim runs),
+where 0 LSB now reads 0 and 252.15 LSB reads 252 at ff. 3.85 LSB still reads 4 at every corner, so the
+transfer still sits early near the bottom of the span.
