@@ -396,3 +396,15 @@ third, which costs about three times the OTA power of the old 400 S/s setting an
 With it convert_400 read within 1 LSB at tt, ss and ff and at ff with DVDD at 1.08 V (signoff sim runs),
 where 0 LSB now reads 0 and 252.15 LSB reads 252 at ff. 3.85 LSB still reads 4 at every corner, so the
 transfer still sits early near the bottom of the span.
+
+Residue bench at tt
+-------------------
+
+To give the residue bench an operating point from the asleep state, as the whole-macro decks have, it now
+starts with bias_gen, the ladder, both cores and the comparators asleep and every switch open, and wakes a
+quarter clock before its wait. In the CI run of this tree the ff and ss runs passed (0.167 and 0.186 LSB),
+but the tt run stopped with timestep too small at vrefp 1.10 us in, just after the sleep source's 1 ns edge
+turned the ladder on. The awake start of the bench, run again by ``signoff sim`` at tt on the same tree,
+failed its operating point and its transient fallback, so the tt stop is not only the asleep start. The
+cause is not traced; the bias_gen change of the same tree is the first suspect, and the row stands in
+signoff/pending.

@@ -429,11 +429,12 @@ def ideal_code(level):
     return int(np.clip(np.floor((level - SPAN_LOW) / LSB), 0, 255))
 
 
-def transitions(parameters, rate, folder, binary, points=41, rounds=3, reach=3.0):
+def transitions(parameters, rate, folder, binary, points=41, rounds=4, reach=128.0):
     """First (0 to 1) and last (254 to 255) code transitions of the model, in LSB above the span's bottom.
 
     Each transition is searched within reach LSB of its ideal place on a grid of points levels, and the grid
-    is narrowed to the step that holds it for every further round."""
+    is narrowed to the step that holds it for every further round. The reach is half the span, so a transfer
+    far off its ideal (a capacitor at half its size, say) still gives figures."""
     folder = Path(folder)
     file = folder / "transfer_params.txt"
     write_parameters(file, parameters)

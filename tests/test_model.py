@@ -192,7 +192,12 @@ def test_s2d_ratio_is_a_gain_error(binary, tmp_path, rate):
 
 def test_transition_out_of_reach_fails(binary, tmp_path):
     with pytest.raises(model_fit.BenchError, match="no transition to code 1"):
-        model_fit.transfer_errors({"C3_C4": 1.05}, "4k", tmp_path, binary)
+        model_fit.transitions({"C3_C4": 1.05}, "4k", tmp_path, binary, reach=3.0)
+
+
+def test_transfer_far_off_still_measured(binary, tmp_path):
+    offset, gain_error = model_fit.transfer_errors({"C3_C4": 1.05}, "4k", tmp_path, binary)
+    assert gain_error == pytest.approx(254 / 1.05 - 254, abs=0.1)
 
 
 def test_terms_carry_their_share(binary, tmp_path):
