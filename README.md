@@ -19,43 +19,45 @@ and one SystemVerilog block sequences the switches and adds the redundant decisi
 ## Results
 
 The figures below come from one run of .ci/run on a clean clone (HOME empty, the whole of `signoff run`
-on signoff/mdac_core.toml and signoff/savcyc.toml) of the tree before its last change, except where a row
-names a `signoff sim` run. That run ended SIGNOFF OPEN for mdac_core and SIGNOFF FAIL for savcyc, the
-latter only because model_agreement gave no value: ngspice lower-cases the strings of a .model line, so
-its deck could not open the logic from a clone path with capitals. The last change links the logic under
-a lower-case name, and model_agreement was then run by `signoff sim` at the three corners from a path
-with capitals; the whole CI was not run again after it. mdac_core is drawn (layout/mdac_core.py) and every
-bench simulates it as extracted (capacitance only); every other block is a schematic with estimated wire
-loads. Rows that are not met or not built yet stand in [signoff/pending](signoff/pending) with their
-reason. All four planted faults were caught: the ladder's sleep switch on the wrong polarity, one C1 unit
-of the drawn core wired to the C2 net, the S2D's C4 at half its area (sndr_model 12.8 dB at tt in a
-`signoff sim` run of the patched tree) and the sign decision read from pair A.
+on signoff/mdac_core.toml and signoff/savcyc.toml), 107 minutes in all. mdac_core ended SIGNOFF PASS.
+savcyc ended SIGNOFF FAIL, for two items: the residue run at tt stopped with timestep too small at vrefp
+1.1 us in, as the bench wakes from its new asleep start, and the planted fault of the S2D's C4 at half
+area gave no value instead of a failing SNDR, because the model bench's transfer search then found no
+transition within 3 LSB and exited. The last changes after that run widen that search to half the span
+(with tests; the fault was not rerun), put residue_error on the pending list, and record the ledger; the
+whole CI was not run again after them. mdac_core is drawn (layout/mdac_core.py) and every bench
+simulates it as extracted (capacitance only); every other block is a schematic with estimated wire loads.
+Rows not met or not built yet stand in [signoff/pending](signoff/pending) with their reason.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | codes_4k, DC codes at 4 kS/s, eight levels | at most 1 LSB | 1 (tt), 1 (ss), 1 (ff) | CI convert_4k, extracted core | met |
-| convert_typical, the same at tt alone | at most 1 LSB | 1 | CI convert_4k, extracted core | met |
-| codes_mismatch, 8 fixed-seed samples at tt | at most 1 LSB | 1 on every sample | CI convert_4k, extracted core | met |
-| codes_400, DC codes at 400 S/s | at most 1 LSB | 1 (tt), 1 (ss), 2 (ff): at ff 0 LSB reads 1 and 3.85 LSB reads 5 | CI convert_400, extracted core | pending |
-| residue_error | at most 0.25 LSB | 0.187 (tt), 0.200 (ss), 0.174 (ff) | CI residue, extracted core | met |
-| ota_phase_margin | at least 60 deg | 91.1 (tt), 92.6 (ss), 90.0 (ff), worst of three states and both rates | CI ota_loop, extracted core, bias from bias_gen | met |
-| cmfb_phase_margin | at least 60 deg | 107.3 (tt), 109.0 (ss), 105.3 (ff) | CI ota_loop, extracted core | met |
-| core_phase_margin (drawn core) | at least 60 deg | 91.1 (tt), 92.6 (ss), 90.0 (ff) | CI ota_loop in mdac_core.toml; its bias and loads are schematic | pending |
-| mdac_core DRC, LVS | zero errors, match | 0 errors, match | CI mdac_core.toml | met |
-| bias_startup | at most 100 us | 11.8 (tt), 26.7 (ss), 11.9 (ff) | CI bias_startup | met |
-| wake_up | at most 500 us | 417.0 at every corner, with CH and RATE changed in sleep | CI wake, extracted core | met |
-| sleep_current, ff, 1.32 V, 85 C | at most 200 nA | 30.8 | CI sleep | met |
-| sleep_split_supply, ff, AVDD 1.32 V, DVDD 1.08 V | at most 200 nA | 30.8 | CI sleep | met |
-| power, tt | at most 10 uW | 3.70 (AVDD 2.98, DVDD 0.68, references 0.04) | CI power, logic as kit cells | met |
-| booster_phase_margin | at least 60 deg | 72.3 (tt), 73.0 (ss), 73.0 (ff), worst of both sides, both OTAs and both rates | CI local_loops, extracted core | met |
-| follower_phase_margin | at least 60 deg | 65.8 (tt), 63.5 (ss), 67.1 (ff) | CI local_loops, extracted core | met |
+| convert_typical | at most 1 LSB | 1 | CI convert_4k | met |
+| codes_mismatch, 8 fixed-seed samples at tt | at most 1 LSB | 0 to 1 | CI convert_4k | met |
+| codes_400, DC codes at 400 S/s | at most 1 LSB | 1 (tt), 1 (ss), 1 (ff) | CI convert_400 | met |
+| codes_400_split_supply, ff, AVDD 1.32 V, DVDD 1.08 V | at most 1 LSB | 1 | CI convert_400 | met |
+| over_range_4k and over_range_400, other taps at 0 V and AVDD, ff, DVDD 1.08 V | at most 1 LSB | 0 and 1 | CI over_range | met |
+| s2d, mdac2 and mdac1 hold leakage, 400 S/s, ff, DVDD 1.08 V | at most 0.1 LSB | 0.021, 0.038, 0.018 | CI hold_leakage | met |
+| tap_leakage_pin and tap_leakage_source | at most 0.1 LSB | 0.00006 and 0.0018 | CI hold_leakage | met |
+| residue_error | at most 0.25 LSB | 0.186 (ss), 0.167 (ff); tt stopped | CI residue | pending |
+| ota_phase_margin | at least 60 deg | 91.0 (tt), 92.2 (ss), 89.9 (ff) | CI ota_loop, bias from bias_gen | met |
+| cmfb_phase_margin | at least 60 deg | 107.2 (tt), 109.7 (ss), 105.1 (ff) | CI ota_loop | met |
+| core_phase_margin (drawn core alone) | at least 60 deg | 84.7 to 86.5 | CI ota_loop_core in mdac_core.toml | met |
+| mdac_core DRC, LVS, planted layout fault | zero errors, match, caught | passed | CI mdac_core.toml | met |
+| ota_gain_span_end, gain at 0.3 V of output, worst rate | at least 61 dB | 80.2 (tt), 77.3 (ss), 79.3 (ff) | CI model | met |
+| driver_gap, break-before-make | at least 2 ns | 9.3 (tt), 11.3 (ss), 8.5 (ff) | CI driver_gap | met |
+| bias_startup | at most 100 us | 11.1 (tt), 17.9 (ss), 11.0 (ff) | CI bias_startup | met |
+| wake_up | at most 500 us | 417.0 at every corner | CI wake | met |
+| sleep_current and sleep_split_supply, ff, 85 C | at most 200 nA | 30.8 and 30.8 | CI sleep | met |
+| power, tt, 4 kS/s | at most 10 uW | 3.74 | CI power, logic as kit cells | met |
+| booster_phase_margin | at least 60 deg | 72.3 (tt), 72.9 (ss), 73.0 (ff) | CI local_loops | met |
+| follower_phase_margin | at least 60 deg | 68.2 (tt), 65.5 (ss), 69.9 (ff) | CI local_loops | met |
 | comparator_offset_sigma (stretch) | at most 15 mV | 6.66 over 30 samples | CI comparator_offset | met |
-| sndr_model, SNDR of the model, -0.15 dBFS coherent sine | at least 46 dB | 47.73 (tt), 47.58 (ss), 47.39 (ff); SFDR 68.6 to 69.2 dB | CI model, fitted to the extracted core | met |
-| sndr_model_stretch | at least 48 dB | 47.39 to 47.73 | CI model | missed (stretch) |
-| model_agreement, model against transistor codes, one level on each channel | at most 1 LSB | 1 (tt), 1 (ss), 0 (ff) | `signoff sim model_agreement` at each corner after the last change, extracted core | met there; no value in CI |
-| logic_bench, failures around the model | at most 0 | 0 over 37 cases on the RTL and on the kit-cell gate netlist | CI logic_bench | met |
-| logic_reset, unknown outputs after reset | at most 0 | 0 (RTL and gates) | CI logic_reset | met |
-| flow_route_violations, and setup and hold slack at the slow and fast corners with a 5% derate | 0; at least 0 ns | 0 violations; setup 950.6 (slow) and 952.0 ns (fast); hold 0.350 (slow) and 0.117 ns (fast) | CI logic_flow | met |
+| sndr_model | at least 46 dB | 47.73 (tt), 47.62 (ss), 47.37 (ff) | CI model | met |
+| sndr_model_stretch | at least 48 dB | 47.37 to 47.73 | CI model | missed (stretch) |
+| model_agreement | at most 1 LSB | 1 (tt), 1 (ss), 0 (ff) | CI model_agreement | met |
+| logic_bench, logic_reset | 0 | 0 and 0 | CI | met |
+| flow_route_violations and slacks, slow and fast with a 5% derate | 0; at least 0 ns | 0; setup 950.4 and 951.9 ns, hold 0.362 and 0.121 ns | CI logic_flow | met |
 
 No `signoff run --release` was tried, since rows are still open.
 
