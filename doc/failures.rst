@@ -395,7 +395,9 @@ further (the gain boosters at the low bias are the first suspect). bias_gen now 
 third, which costs about three times the OTA power of the old 400 S/s setting and leaves 4 kS/s as it was.
 With it convert_400 read within 1 LSB at tt, ss and ff and at ff with DVDD at 1.08 V (signoff sim runs),
 where 0 LSB now reads 0 and 252.15 LSB reads 252 at ff. 3.85 LSB still reads 4 at every corner, so the
-transfer still sits early near the bottom of the span.
+transfer still sits early near the bottom of the span. The CI run recorded in the README then read
+codes_400 at 1 LSB at tt, ss and ff, and the datasheet's 400 S/s code error and limits of use were
+brought to that figure.
 
 Residue bench at tt
 -------------------
