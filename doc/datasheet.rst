@@ -233,6 +233,7 @@ plots`). DNL is within -0.11 and +0.12 LSB and INL within -0.07 and +0.11 LSB, w
 128 samples a code the count alone scatters by about 0.09 LSB, so these figures are mostly statistics.
 The model also leaves out charge injection (its offsets are 0), which the transistors show as a transfer
 sitting up to 0.5 LSB early at 4 kS/s, and further early near the bottom of the span at 400 S/s when hot.
+No bench of ours measures by how much at 400 S/s, since convert_400 only shows that 3.85 LSB reads 4.
 
 .. image:: plots/model_linearity.png
    :width: 80%
