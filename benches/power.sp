@@ -88,6 +88,9 @@ CVALID valid 0 20f
 VEDGE edge 0 pulse(0 1 {td+0.4n} 0.3n 0.3n 0.3n {tclk/2})
 REDGE edge 0 1k
 
+* reltol 1e-3 in this deck alone, since power is the longest run of CI. At tt it took 30% fewer
+* iterations than the common 3e-4 and read 0.5% more power, all of it on DVDD.
+.option reltol=1e-3
 .tran {tclk/8} {tstop}
 
 .control

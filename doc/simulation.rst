@@ -2,7 +2,8 @@ Simulation settings
 ===================
 
 Every configuration runs ngspice with ``method=gear reltol=3e-4 xtrtol=7`` (the [spice] options of
-signoff/savcyc.toml, signoff/mdac_core.toml and sweeps/sweeps.toml). Gear with the tighter reltol is what
+signoff/savcyc.toml, signoff/mdac_core.toml and sweeps/sweeps.toml), except that the power bench sets
+reltol 1e-3 in its own deck (the last rows below). Gear with the tighter reltol is what
 first carried convert_4k through all three corners. xtrtol puts the truncation tolerance back to 7, since
 ngspice cuts it to 1 whenever an XSPICE device is in the deck, which doubled the timepoints of the
 whole-macro runs. The co-simulated logic runs with a time precision of 1 ns. The convert, wake and
@@ -92,6 +93,14 @@ They are single runs of the deck (by hand, or by ``signoff sim``), not a full co
    * - power
      - reltol 1e-3 in the deck
      - stops with timestep too small at 6.0 us, so the power bench keeps the common options
+   * - power, cut to 50 clocks, on the tree after the delayed-closing drivers
+     - reltol 3e-4, 5e-4 and 1e-3 in the deck
+     - all run through: 8356, 7341 and 6159 timepoints, 39,586, 35,344 and 27,918 iterations, and
+       3.735, 3.739 and 3.756 uW over clocks 42 to 50
+   * - power, 107 clocks (``signoff sim`` at tt)
+     - reltol 1e-3 in the deck (as committed)
+     - runs through: 13,093 timepoints and 59,688 iterations against 17,826 and 84,687 with 3e-4 in
+       the CI run of the same circuit, and 3.757 uW against 3.737 uW (DVDD 0.731 against 0.710 uW)
 
 The pacing source is kept, since on the first drawn core it carried four stopped runs through and it
 costs about a quarter more timepoints. On its own it did not remove the stops of the mirrored core, which
