@@ -133,33 +133,33 @@ three corners.
      - LSB
      - transistors, extracted core
    * - MDAC residue error at 4 kS/s, input referred
-     - 0.174
-     - 0.187
-     - 0.200
+     - 0.167
+     -
+     - 0.186
      - LSB
-     - transistors, extracted core
+     - transistors, extracted core; the tt run stopped (signoff/pending)
    * - Extracted C1/C2 of each MDAC half
+     - 1.00000
      -
      - 1.00001
      -
-     -
-     - extracted core
+     - extracted core, read by the ss and ff residue runs
    * - OTA differential phase margin, worst state and rate
-     - 90.0
-     - 91.1
-     - 92.6
+     - 89.9
+     - 91.0
+     - 92.2
      - deg
      - extracted core, bias from bias_gen
    * - OTA common-mode phase margin
-     - 105.3
-     - 107.3
-     - 109.0
+     - 105.1
+     - 107.2
+     - 109.7
      - deg
      - extracted core
    * - Bias start-up to 95% of its current
-     - 11.8
-     - 11.8
-     - 26.7
+     - 11.0
+     - 11.1
+     - 17.9
      - us
      - schematic
    * - Wake-up to the first code within 1 LSB, 4 kS/s
@@ -176,7 +176,7 @@ three corners.
      - transistors; 30.8 nA with AVDD = 1.32 V and DVDD = 1.08 V
    * - Power at 4 kS/s, tt
      -
-     - 3.70
+     - 3.76
      -
      - uW
      - transistors, logic as kit cells on transistors
@@ -242,7 +242,8 @@ Power by pin
 ------------
 
 Power is averaged over the first conversion after the wake-up wait, at tt and 4 kS/s, with the logic as its
-kit-cell netlist on transistors, from the same CI run.
+kit-cell netlist on transistors, from the same CI run. The power deck runs ngspice at reltol 1e-3, which
+reads 0.02 uW more on DVDD than the common 3e-4 (doc/simulation.rst).
 
 .. list-table::
    :header-rows: 1
@@ -250,9 +251,9 @@ kit-cell netlist on transistors, from the same CI run.
    * - Pin
      - Power (uW)
    * - AVDD
-     - 2.98
+     - 2.99
    * - DVDD
-     - 0.68
+     - 0.73
    * - VREFP
      - 0.10
    * - VREFN
@@ -260,7 +261,7 @@ kit-cell netlist on transistors, from the same CI run.
    * - VCM
      - 0.00
    * - Total
-     - 3.70
+     - 3.76
 
 AVDD feeds the two OTAs with their CMFB, the bias generator, the four comparators and the level
 shifters. DVDD feeds the control logic, the switch drivers and the input buffers. A split of AVDD between

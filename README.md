@@ -19,14 +19,11 @@ and one SystemVerilog block sequences the switches and adds the redundant decisi
 ## Results
 
 The figures below come from one run of .ci/run on a clean clone (HOME empty, the whole of `signoff run`
-on signoff/mdac_core.toml and signoff/savcyc.toml), 107 minutes in all. mdac_core ended SIGNOFF PASS.
-savcyc ended SIGNOFF FAIL, for two items: the residue run at tt stopped with timestep too small at vrefp
-1.1 us in, as the bench wakes from its new asleep start, and the planted fault of the S2D's C4 at half
-area gave no value instead of a failing SNDR, because the model bench's transfer search then found no
-transition within 3 LSB and exited. The last changes after that run widen that search to half the span
-(with tests; the fault was not rerun), put residue_error on the pending list, and record the ledger; the
-whole CI was not run again after them. mdac_core is drawn (layout/mdac_core.py) and every bench
-simulates it as extracted (capacitance only); every other block is a schematic with estimated wire loads.
+on signoff/mdac_core.toml and signoff/savcyc.toml), 88 minutes in all. mdac_core ended SIGNOFF PASS.
+savcyc ended SIGNOFF OPEN: every gating row and planted fault passed except residue_error, whose run at tt
+stopped with timestep too small at vrefp 1.1 us in, as the bench wakes from its asleep start, and which
+stands in the pending list. mdac_core is drawn (layout/mdac_core.py) and every bench simulates it as
+extracted (capacitance only); every other block is a schematic with estimated wire loads.
 Rows not met or not built yet stand in [signoff/pending](signoff/pending) with their reason.
 
 | Row | Limit | Result | Where | Status |
@@ -49,7 +46,7 @@ Rows not met or not built yet stand in [signoff/pending](signoff/pending) with t
 | bias_startup | at most 100 us | 11.1 (tt), 17.9 (ss), 11.0 (ff) | CI bias_startup | met |
 | wake_up | at most 500 us | 417.0 at every corner | CI wake | met |
 | sleep_current and sleep_split_supply, ff, 85 C | at most 200 nA | 30.8 and 30.8 | CI sleep | met |
-| power, tt, 4 kS/s | at most 10 uW | 3.74 | CI power, logic as kit cells | met |
+| power, tt, 4 kS/s | at most 10 uW | 3.76 | CI power, logic as kit cells, reltol 1e-3 | met |
 | booster_phase_margin | at least 60 deg | 72.3 (tt), 72.9 (ss), 73.0 (ff) | CI local_loops | met |
 | follower_phase_margin | at least 60 deg | 68.2 (tt), 65.5 (ss), 69.9 (ff) | CI local_loops | met |
 | comparator_offset_sigma (stretch) | at most 15 mV | 6.66 over 30 samples | CI comparator_offset | met |
